@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+"""Command benches of the whole amplifier: trim search, then one measurement on the same die."""
+
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lna import search  # noqa: E402
+from lna.errors import MeasurementError  # noqa: E402
+from lna.ngspice import read_wrdata, values_from_log  # noqa: E402
+from lna.noise import worst_noise_figure  # noqa: E402
+from lna.sparam import network_from_drives, sparameter_figures, worst_stability  # noqa: E402
+from lna.twotone import tone_gain_db, two_tone_iip3  # noqa: E402
+
+# available power of -30 dBm from 50 ohm is 20 mV peak of source EMF
+TONE_EMF = math.sqrt(8 * 50 * 1e-3 * 10 ** (-30 / 10))
+SETTLE = 20e-9
+RECORD = 100e-9
+
+
+def corner():
+    """The corner that signoff runs this command at."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as missing:
+        raise MeasurementError(f"not run by signoff: {missing} is not set") from None
+
+
+def run_deck(workdir, name, text):
+    deck = workdir / f"{name}.sp"
+    deck.write_text(text)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=1500)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
+        bad = [line for line in text.splitlines() if "error" in line.lower()]
+        raise MeasurementError(f"ngspice failed on {deck}: {' / '.join(bad[:3]) or result.returncode}")
+    return text
+
+
+def measurement_deck(where, code, control):
+    """The bench circuit, identical to the search's, with one measurement's control block."""
+    return (search.bench_circuit(where, code) + ".control\n" + search.CONTROL_SETUP
+            + search.same_die_check(code) + control + ".endc\n.end\n")
+
+
+def check_same_die(where, log, choice):
+    """The measurement's own operating point at 27 C and 1.2 V must be the search's."""
+    values = values_from_log(log, ("check_va", "check_im1"))
+    va, im1 = choice.operating_point
+    if abs(values["check_va"] - va) > 1e-4 or abs(values["check_im1"] / im1 - 1) > 1e-3:
+        raise MeasurementError(
+            f"measurement die differs from the search's: V_A {values['check_va']:.6f} against "
+            f"{va:.6f} V, M1 {values['check_im1'] * 1e3:.5f} against {im1 * 1e3:.5f} mA")
+    print(f"same_die_va_diff_mv = {(values['check_va'] - va) * 1e3:.6f}")
+    print(f"same_die_im1_diff_pct = {(values['check_im1'] / im1 - 1) * 100:.6f}")
+
+
+def at_corner(where, extra=""):
+    return (f"alterparam vsup={where['vdd']}\n{extra}reset\n"
+            f"option temp={where['temp']}\n")
+
+
+def sparam_control(where, code):
+    lines = []
+    for sweep_code in range(8):
+        lines.append(f"alterparam code={sweep_code}\n")
+        lines.append(at_corner(where, "alterparam acin=1\nalterparam acout=0\n"))
+        lines.append("ac dec 100 100meg 20g\n")
+        lines.append(f"wrdata forward_{sweep_code}.txt v(rfin) v(rfout)\n")
+        lines.append("ac lin 17 2.40g 2.48g\n")
+        lines.append(f"wrdata band_forward_{sweep_code}.txt v(rfin) v(rfout)\n")
+        lines.append(at_corner(where, "alterparam acin=0\nalterparam acout=1\n"))
+        lines.append("ac dec 100 100meg 20g\n")
+        lines.append(f"wrdata reverse_{sweep_code}.txt v(rfin) v(rfout)\n")
+        lines.append("ac lin 17 2.40g 2.48g\n")
+        lines.append(f"wrdata band_reverse_{sweep_code}.txt v(rfin) v(rfout)\n")
+    return "".join(lines)
+
+
+def sparam(where, choice):
+    log = run_deck(where["dir"], "sparam", measurement_deck(where, choice.code,
+                                                              sparam_control(where, choice.code)))
+    check_same_die(where, log, choice)
+    networks = [network(where["dir"], "", code) for code in range(8)]
+    trimmed = sparameter_figures(network(where["dir"], "band_", choice.code),
+                                 stability_band=(2.40e9, 2.48e9))
+    stability = worst_stability(networks)
+    print(f"s21_db = {trimmed.s21_min_db:.4f}")
+    print(f"s11_db = {trimmed.s11_max_db:.4f}")
+    print(f"k_min = {stability.k_min:.5f}")
+    print(f"delta_max = {stability.delta_max:.5f}")
+    print(f"k_min_code = {stability.k_index}")
+
+
+def network(workdir, prefix, code):
+    frequency, forward = read_wrdata(workdir / f"{prefix}forward_{code}.txt", 2, complex_values=True)
+    reverse_frequency, reverse = read_wrdata(workdir / f"{prefix}reverse_{code}.txt", 2,
+                                             complex_values=True)
+    if not np.array_equal(frequency.real, reverse_frequency.real):
+        raise MeasurementError("forward and reverse runs differ in frequency")
+    return network_from_drives(frequency.real, forward, reverse, z0=50.0)
+
+
+def noise(where, choice):
+    control = (at_corner(where) + "noise v(rfout) vtone1 lin 17 2.40g 2.48g\n"
+               "setplot noise1\nwrdata noise.txt inoise_spectrum\n")
+    log = run_deck(where["dir"], "noise", measurement_deck(where, choice.code, control))
+    check_same_die(where, log, choice)
+    frequency, (inoise,) = read_wrdata(where["dir"] / "noise.txt", 1)
+    print(f"nf_db = {worst_noise_figure(frequency, inoise):.4f}")
+
+
+def transient_control(where, tones, stop):
+    sources = "".join(f"alterparam {name}={value}\n" for name, value in tones.items())
+    return (at_corner(where, sources)
+            + f"tran 2p {stop} 0 2p\nwrdata tran.txt v(rfout)\n")
+
+
+def tran(where, choice):
+    tones = {"atone1": TONE_EMF, "ftone1": 2.44e9, "atone2": 0}
+    control = transient_control(where, tones, "70.5n")
+    log = run_deck(where["dir"], "tran", measurement_deck(where, choice.code, control))
+    check_same_die(where, log, choice)
+    time, (output,) = read_wrdata(where["dir"] / "tran.txt", 1)
+    gain = tone_gain_db(time, output, 2.44e9, -30.0, load=50.0, settle=SETTLE, record=50e-9)
+    print(f"gain_db = {gain:.4f}")
+
+
+def twotone(where, choice):
+    tones = {"atone1": TONE_EMF, "ftone1": 2.43e9, "atone2": TONE_EMF, "ftone2": 2.45e9}
+    control = transient_control(where, tones, f"{(SETTLE + RECORD) * 1e9 + 0.5:g}n")
+    log = run_deck(where["dir"], "twotone", measurement_deck(where, choice.code, control))
+    check_same_die(where, log, choice)
+    time, (output,) = read_wrdata(where["dir"] / "tran.txt", 1)
+    result = two_tone_iip3(time, output, 2.43e9, 2.45e9, -30.0, load=50.0,
+                           settle=SETTLE, record=RECORD)
+    print(f"iip3_dbm = {result.iip3_dbm:.4f}")
+    print(f"gain_db = {result.gain_db:.4f}")
+    print(f"iip3_lower_dbm = {result.iip3_lower_dbm:.4f}")
+    print(f"iip3_upper_dbm = {result.iip3_upper_dbm:.4f}")
+
+
+BENCHES = {"sparam": sparam, "noise": noise, "tran": tran, "twotone": twotone}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: rfbench.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    where = corner()
+    choice = search.trim_search(where, run_deck)
+    search.report(choice)
+    BENCHES[argv[1]](where, choice)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (MeasurementError, subprocess.TimeoutExpired) as failure:
+        print(f"bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

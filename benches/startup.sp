@@ -1,0 +1,28 @@
+LNA start-up from a supply ramp, code 4
+.include spice/coil.spice
+.include spice/lna_core.spice
+.include spice/lna_top.spice
+.options method=gear reltol=1e-4
+
+* supply and reference ramp together from 0 in 10 us
+Vsupply vdd 0 pwl(0 0 10u {vdd})
+Vbench bench 0 pwl(0 0 10u {vdd})
+Iref bench iref pwl(0 0 10u 20u)
+Rref bench iref 100meg
+
+* code 4
+Rtrim0 t0 0 1k
+Rtrim1 t1 0 1k
+Rtrim2 t2 bench 1k
+
+Rsource rfin 0 50
+xtop rfin rfout iref t0 t1 t2 vdd 0 lna_top
+Rload rfout 0 50
+
+.control
+tran 20n 20u 0 20n uic
+meas tran i1 find i(l.xtop.xls.l1) at=20u
+let i1_ma = i1 * 1000
+print i1_ma
+.endc
+.end

@@ -1,0 +1,157 @@
+"""Trim search on the die that is measured next."""
+
+import dataclasses
+import pathlib
+import re
+
+import numpy as np
+
+from lna.errors import MeasurementError
+from lna.ngspice import read_wrdata, values_from_log
+from lna.taylor import predicted_iip3_dbm, taylor_coefficients
+from lna.trim import choose_code
+
+IREF = 20e-6
+SEARCH_SPAN = 0.3
+SEARCH_STEP = 0.5e-6
+SEARCH_TEMP = 27
+SEARCH_VDD = 1.2
+CODES = range(8)
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+VA_NODE = "xtop.xcore.va"
+GATE_NODE = "xtop.xcore.xstage1.gate"
+SOURCE_NODE = "xtop.s1"
+M1_CURRENT = "i(l.xtop.xls.l1)"
+
+# M1's gm/I_D on the typical die at code 4, 27 C and 1.2 V (1/V), printed by
+# `make trim-target` and frozen here. A target halfway between codes 3 and 4 would
+# leave the typical die on a tie that rounding decides, so code 4 is the centre.
+TARGET_GM_ID = 6.70757
+
+CONTROL_SETUP = "set numdgt=10\n"
+
+
+@dataclasses.dataclass
+class CodeFigures:
+    code: int
+    va: float
+    im1: float
+    gm_id: float
+    c1: float
+    c3: float
+    match_gain: float
+    predicted_iip3_dbm: float
+
+
+@dataclasses.dataclass
+class TrimChoice:
+    code: int
+    residual: float
+    at_end: bool
+    figures: list
+
+    @property
+    def operating_point(self):
+        chosen = self.figures[self.code]
+        return chosen.va, chosen.im1
+
+
+def bench_circuit(where, code):
+    """lna_top between a 50 ohm source and a 50 ohm load, with its reference current and trim pins."""
+    return f"""* lna_top in its 50 ohm bench
+.include {where['header']}
+.include {where['netlist']}
+.include {ROOT}/spice/coil.spice
+.include {ROOT}/spice/lna_core.spice
+.include {ROOT}/spice/lna_top.spice
+.options method=gear reltol=1e-4
+.param code={code} vsup={where['vdd']} iref={IREF}
+.param acin=1 acout=0 atone1=0 ftone1=2.43g atone2=0 ftone2=2.45g
+
+* supply, and the bench's own supply for the reference
+Vsupply vdd 0 {{vsup}}
+Vbench bench 0 {{vsup}}
+Iref bench iref {{iref}}
+Rref bench iref 100meg
+
+* trim pins, driven through 1 kohm
+Vtrim0 pin0 0 {{vsup*(code-2*floor(code/2))}}
+Vtrim1 pin1 0 {{vsup*(floor(code/2)-2*floor(code/4))}}
+Vtrim2 pin2 0 {{vsup*floor(code/4)}}
+Rtrim0 pin0 t0 1k
+Rtrim1 pin1 t1 1k
+Rtrim2 pin2 t2 1k
+
+* source held at 290 K and noiseless load
+Vtone1 tone1 0 dc 0 ac {{acin}} sin(0 {{atone1}} {{ftone1}})
+Vtone2 tone2 tone1 dc 0 sin(0 {{atone2}} {{ftone2}})
+Rsource tone2 rfin 50 temp=16.85
+xtop rfin rfout iref t0 t1 t2 vdd 0 lna_top
+Rload rfout load 50 noisy=0
+Vload load 0 dc 0 ac {{acout}}
+"""
+
+
+def nominal_point(code, prefix):
+    """Operating point at 27 C and 1.2 V for one code, printed under prefix."""
+    return (f"alterparam code={code}\nalterparam vsup={SEARCH_VDD}\nreset\n"
+            f"option temp={SEARCH_TEMP}\nop\n"
+            f"let {prefix}_va = v({VA_NODE})\nlet {prefix}_im1 = {M1_CURRENT}\n"
+            f"print {prefix}_va {prefix}_im1\n")
+
+
+def same_die_check(code):
+    return nominal_point(code, "check")
+
+
+def search_control():
+    low, high = IREF * (1 - SEARCH_SPAN), IREF * (1 + SEARCH_SPAN)
+    lines = [CONTROL_SETUP]
+    for code in CODES:
+        lines.append(nominal_point(code, f"code{code}"))
+        lines.append(f"dc Iref {low:.4g} {high:.4g} {SEARCH_STEP:.4g}\n")
+        lines.append(f"wrdata sweep_{code}.txt v({VA_NODE}) {M1_CURRENT}\n")
+        lines.append("ac lin 1 2.44g 2.44g\n")
+        lines.append(f"let match_{code} = mag(v({GATE_NODE}) - v({SOURCE_NODE})) / mag(v(rfin))\n")
+        lines.append(f"print match_{code}\n")
+    return "".join(lines)
+
+
+def code_figures(workdir, log, code):
+    printed = values_from_log(log, (f"code{code}_va", f"code{code}_im1", f"match_{code}"))
+    _, (sweep_va, sweep_im1) = read_wrdata(workdir / f"sweep_{code}.txt", 2)
+    va, im1 = printed[f"code{code}_va"], printed[f"code{code}_im1"]
+    order = np.argsort(sweep_va)
+    fit = taylor_coefficients(sweep_va[order], sweep_im1[order], va)
+    gain = printed[f"match_{code}"]
+    return CodeFigures(code=code, va=va, im1=im1, gm_id=fit.c1 / im1, c1=fit.c1, c3=fit.c3,
+                       match_gain=gain,
+                       predicted_iip3_dbm=predicted_iip3_dbm(fit.c1 * gain, fit.c3 * gain ** 3))
+
+
+def trim_search(where, run_deck, target=None):
+    """Steps the code at 27 C and 1.2 V and picks the one whose M1 gm/I_D is nearest the target."""
+    target = TARGET_GM_ID if target is None else target
+    if target is None:
+        raise MeasurementError("no frozen gm/I_D target: run `make trim-target` on the typical die")
+    deck = bench_circuit(where, 4) + ".control\n" + search_control() + ".endc\n.end\n"
+    log = run_deck(where["dir"], "search", deck)
+    figures = [code_figures(where["dir"], log, code) for code in CODES]
+    picked = choose_code([item.gm_id for item in figures], target)
+    return TrimChoice(code=picked.code, residual=picked.residual, at_end=picked.at_end,
+                      figures=figures)
+
+
+def report(choice):
+    """Prints the choice as figures that signoff records."""
+    chosen = choice.figures[choice.code]
+    print(f"code = {choice.code}")
+    print(f"trim_residual_gm_id = {choice.residual:.5f}")
+    print(f"trim_at_end = {int(choice.at_end)}")
+    print(f"trim_va = {chosen.va:.6f}")
+    print(f"trim_im1_ma = {chosen.im1 * 1e3:.5f}")
+    print(f"trim_gm_id = {chosen.gm_id:.5f}")
+    print(f"predicted_iip3_stage1_dbm = {chosen.predicted_iip3_dbm:.3f}")
+    if choice.at_end:
+        print(f"trim code {choice.code} is at an end of the range", flush=True)
