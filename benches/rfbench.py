@@ -41,17 +41,19 @@ def corner():
 
 
 def run_deck(workdir, name, text):
+    """Runs one deck; its printed figures go to NAME.log and ngspice's notes to NAME.err."""
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
-    log = workdir / f"{name}.log"
-    with open(log, "w") as out:
+    log, err = workdir / f"{name}.log", workdir / f"{name}.err"
+    with open(log, "w") as out, open(err, "w") as notes:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=1500)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
-        bad = [line for line in text.splitlines() if "error" in line.lower()]
-        raise MeasurementError(f"ngspice failed on {deck}: {' / '.join(bad[:3]) or result.returncode}")
-    return text
+                                stderr=notes, timeout=1500)
+    printed = log.read_text(errors="replace")
+    problems = [line for line in (printed + err.read_text(errors="replace")).splitlines()
+                if "error" in line.lower()]
+    if result.returncode != 0 or problems:
+        raise MeasurementError(f"ngspice failed on {deck}: {' / '.join(problems[:3]) or result.returncode}")
+    return printed
 
 
 def measurement_deck(where, code, control):
