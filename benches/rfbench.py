@@ -19,10 +19,19 @@ from lna.noise import worst_noise_figure  # noqa: E402
 from lna.sparam import network_from_drives, sparameter_figures, worst_stability  # noqa: E402
 from lna.twotone import tone_gain_db, two_tone_iip3  # noqa: E402
 
-# available power of -30 dBm from 50 ohm is 20 mV peak of source EMF
-TONE_EMF = math.sqrt(8 * 50 * 1e-3 * 10 ** (-30 / 10))
 SETTLE = 20e-9
 RECORD = 100e-9
+M1 = "@n.xtop.xcore.xstage1.xm1.nsg13_lv_nmos"
+
+
+def tone_emf(power_dbm):
+    """Peak source EMF that makes the available power from 50 ohm."""
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def input_power_dbm():
+    """Tone power per tone: -30 dBm, or the bench parameter pin_dbm of a recorded run."""
+    return float(os.environ.get("SIGNOFF_PIN_DBM", "-30"))
 
 
 def corner():
@@ -136,7 +145,7 @@ def transient_control(where, tones, stop):
 
 
 def tran(where, choice):
-    tones = {"atone1": TONE_EMF, "ftone1": 2.44e9, "atone2": 0}
+    tones = {"atone1": tone_emf(-30), "ftone1": 2.44e9, "atone2": 0}
     control = transient_control(where, tones, "70.5n")
     log = run_deck(where["dir"], "tran", measurement_deck(where, choice.code, control))
     check_same_die(where, log, choice)
@@ -146,20 +155,40 @@ def tran(where, choice):
 
 
 def twotone(where, choice):
-    tones = {"atone1": TONE_EMF, "ftone1": 2.43e9, "atone2": TONE_EMF, "ftone2": 2.45e9}
+    power = input_power_dbm()
+    tones = {"atone1": tone_emf(power), "ftone1": 2.43e9, "atone2": tone_emf(power), "ftone2": 2.45e9}
     control = transient_control(where, tones, f"{(SETTLE + RECORD) * 1e9 + 0.5:g}n")
     log = run_deck(where["dir"], "twotone", measurement_deck(where, choice.code, control))
     check_same_die(where, log, choice)
     time, (output,) = read_wrdata(where["dir"] / "tran.txt", 1)
-    result = two_tone_iip3(time, output, 2.43e9, 2.45e9, -30.0, load=50.0,
+    result = two_tone_iip3(time, output, 2.43e9, 2.45e9, power, load=50.0,
                            settle=SETTLE, record=RECORD)
     print(f"iip3_dbm = {result.iip3_dbm:.4f}")
     print(f"gain_db = {result.gain_db:.4f}")
     print(f"iip3_lower_dbm = {result.iip3_lower_dbm:.4f}")
     print(f"iip3_upper_dbm = {result.iip3_upper_dbm:.4f}")
+    print(f"im3_lower_dbm = {result.im3_dbm[0]:.4f}")
 
 
-BENCHES = {"sparam": sparam, "noise": noise, "tran": tran, "twotone": twotone}
+def vod(where, choice):
+    """M1's overdrive at -40, 27 and 85 C at the corner's supply, with the code held."""
+    temperatures = {"cold": -40, "room": 27, "hot": 85}
+    control = ""
+    for name, temperature in temperatures.items():
+        control += (f"alterparam vsup={where['vdd']}\nreset\noption temp={temperature}\nop\n"
+                    f"let vod_{name} = v(xtop.xcore.xstage1.gate) - v(xtop.s1) - {M1}[vth]\n"
+                    f"print vod_{name}\n")
+    log = run_deck(where["dir"], "vod", measurement_deck(where, choice.code, control))
+    check_same_die(where, log, choice)
+    values = values_from_log(log, [f"vod_{name}" for name in temperatures])
+    room = values["vod_room"]
+    for name in temperatures:
+        print(f"vod_{name}_mv = {values[f'vod_{name}'] * 1e3:.3f}")
+    drift = max(abs(values[f"vod_{name}"] / room - 1) for name in ("cold", "hot"))
+    print(f"vod_drift_pct = {drift * 100:.3f}")
+
+
+BENCHES = {"sparam": sparam, "noise": noise, "tran": tran, "twotone": twotone, "vod": vod}
 
 
 def main(argv):
