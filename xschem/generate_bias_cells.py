@@ -81,7 +81,7 @@ BIAS = [
     mos(P, "M_TO", "r", "nsum", "vdd", "16u", "1u", 4, "I_T into node R"),
     mos(P, "M_PA", "va", "pg", "vdd", "288u", "0.5u", 72, "72 fingers: V_od,p below 0.12 V at ss_cold"),
     mos(P, "M_PB", "nb", "pg", "vdd", "288u", "0.5u", 72, "matched to M_PA"),
-    mos(P, "M_PC", "vg2", "pg", "vdd", "224u", "0.5u", 56, "56/72 of I_L: 1.56x M_A density in M_C"),
+    mos(P, "M_PC", "vg2", "pg", "vdd", "144u", "0.5u", 36, "36/72 of I_L: M_C at M_A density"),
     mos(P, "M_PN", "vbn", "pg", "vdd", "112u", "0.5u", 28, "28/72 of I_L: about 0.2 mA"),
     mos(N, "M_A", "va", "va", "vss", "10u", "0.13u", 2, "two fingers of M1"),
     mos(N, "M_B", "nb", "nb", "vss", "40u", "0.13u", 8, "eight fingers of M1, quarter density"),

@@ -8,3 +8,5 @@ At ss_hot, rsil at wcs and 85 C raise R_L2 by about a third, so o2 sat at 0.47 V
 
 ## Fix
 R_L2 is 60 ohm, which puts o2 at 0.62 V at ss_hot and IIP3 at -9.8 dBm. The cost is S21, now 14.9 dB at tt and 11.6 dB at ss_hot_bcs, because ss_hot (rsil wcs) sets IIP3 and ss_hot_bcs (rsil bcs) sets S21, and the rsil and cmim spread between them is worth about 3.5 dB of gain.
+
+R_L2 has since become rppd, with M3 at V_od1 and a larger follower (the note on IIP3 at the hot corners with slow passives).
