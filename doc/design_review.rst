@@ -4,9 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases by hand and reported the faults below, each with its failing case. A second reading
 of the plan added cases R1 to R4. This table keeps each case that held, its fix and the test or run
-that covers it. A run named "sign-off run" is ``signoff run signoff/lna.toml`` on the schematic;
-its figures are in the README's results table, and the corner figures quoted here come from the
-sign-off run recorded there.
+that covers it. A run named "sign-off run" is ``signoff run signoff/lna.toml`` on the schematic at commit
+d417883 (run R2 of the README), unless another commit is named.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +51,7 @@ sign-off run recorded there.
      - sparam, noise, tran and twotone are command benches that run the trim search first and
        print the code. K and |delta| are the worst over all eight codes.
      - Sign-off run: the four benches print the same code at every corner (tt 4, ss_hot 3,
-       ss_cold 3, ss_hot_bcs 6, ff_cold 5).
+       ss_cold 3, ss_hot_bcs 6, ff_cold 5, ff_hot_wcs 2, ff_cold_wcs 2).
    * - 5
      - Slow transistors with fast passives (rsil 14 percent low, gm 26 percent low) give S21 of
        9.5 to 10.4 dB.
@@ -97,8 +96,8 @@ sign-off run recorded there.
    * - 10
      - At ss_cold the two-tone envelope takes 95 mV of the follower's 0.13 V of room.
      - serious
-     - M4 is 90 fingers at L = 0.13 um and M5 is 90 fingers at L = 0.26 um, which leaves the
-       sink about 0.39 V at ss_cold.
+     - M4 is 104 fingers at L = 0.13 um and M5 104 fingers at L = 0.26 um (about 12 mA at tt),
+       which leaves the sink close to 0.4 V at ss_cold.
      - Planned: a recorded run at ss_cold showing IM3 rising 3 dB per dB from -36 to -30 dBm.
        Not run yet.
    * - FFT
@@ -114,8 +113,9 @@ sign-off run recorded there.
      - serious
      - Corners ff_hot_wcs (1.08 V, 85 C) and ff_cold_wcs (1.32 V, -40 C) were added to the
        project's configuration, so every row, IIP3 and its spread included, runs there.
-     - The case held: the first cut gave -12.25 dBm at ff_hot_wcs. See the README for the
-       figure after the fix and signoff/pending for what is still open.
+     - The case held: the first cut gave -12.25 dBm at ff_hot_wcs and a spread of 7.4 dB. With
+       R_L2 in rppd, M3 at M1's density and a larger follower, the sign-off run on commit d417883
+       gave -9.03 dBm there and a spread of 3.49 dB, which is still open in signoff/pending.
    * - R2
      - The binding rows apply after extraction, but no configuration of kind analog holds them to
        the extracted core.
