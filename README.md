@@ -53,14 +53,16 @@ make test       # netlists from xschem, then the pytest tests
 
 | cell | view | function |
 |---|---|---|
-| lna_stage1 | xschem | M1 (30 fingers of 5 um, L = 0.13 um) with Ls degeneration, M2 cascode, tank C_T and R_P (rsil) with Ld, input DC block, gate feed and bias filter, Cex |
-| lna_stage2 | xschem | M3 (19 fingers of M1's finger), load R_L2 (rsil), coupling and gate feed |
-| lna_buffer | xschem | M4 follower, M5 sink (45 times the bias diode), 6 pF output coupling |
+| lna_stage1 | xschem | M1 (30 fingers of 5 um, L = 0.13 um) with Ls degeneration, M2 cascode, tank C_T and R_P (27.5 ohm rsil in series with 27.5 ohm rppd) with Ld, input DC block, gate feed and bias filter, Cex |
+| lna_stage2 | xschem | M3 (24 fingers of M1's finger, at M1's overdrive), load R_L2 (58 ohm rppd), coupling and gate feed |
+| lna_buffer | xschem | M4 follower (104 fingers, L = 0.13 um), M5 sink (104 fingers, L = 0.26 um, 52 times the bias diode), 6 pF output coupling |
 | lna_bias | xschem | replicas M_A (2 fingers) and M_B (8 fingers), R_OD of rppd and rsil, two-stage OTA, trim DAC turned round by a PMOS mirror, VG2 replica M_C, VBN diode |
 | lna_startup | xschem | pulls the OTA output down while V_A is low, with a current copied from I_REF; holds the loop off without I_REF |
 | lna_core | SPICE | stage 1, stage 2, bias and start-up |
 | lna_top | SPICE | core, buffer and the three coils (Lg 7 nH, Ls 0.6 nH, Ld 2 nH) |
 | coil | SPICE | L in series with 2 pi 2.44 GHz L / 10, so Q = 10 at 2.44 GHz |
+
+The loads are where the design departs most from a textbook LNA. IIP3 is set at the output, so it follows the gain ahead of o2, and an all-rsil load (+3100 ppm/K, 14 percent process spread) made the gain, and with it IIP3, swing by 7 dB over the corners. R_L2 is rppd, which hardly moves with temperature, and R_P is half rsil and half rppd, so its rise with temperature roughly offsets the fall of gm at constant overdrive instead of overshooting it. The notes in `doc/notes/` keep each design failure met on the way, with its cause and fix.
 
 The five schematics are typed out by `xschem/generate_rf_cells.py` and `xschem/generate_bias_cells.py` from their size tables, so sizes are changed there. Every device carries a short text with the reason for its size, and the wire loads in the schematics are estimates.
 
