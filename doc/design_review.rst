@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 concrete cases by hand and reported the faults below, each with its failing case. A second reading
 of the plan added cases R1 to R4. This table keeps each case that held, its fix and the test or run
 that covers it. A run named "sign-off run" is ``signoff run signoff/lna.toml`` on the schematic at commit
-d417883 (run R2 of the README), unless another commit is named.
+30a9cb2 (run R3 of the README), unless another commit is named.
 
 .. list-table::
    :header-rows: 1
@@ -23,10 +23,10 @@ d417883 (run R2 of the README), unless another commit is named.
      - R_OD is 4.69 kohm of rppd in series with 1.90 kohm of rsil (29 percent, about
        +1000 ppm/K), sized with the simulated replica factor so that the typical die sits at
        code 4.
-     - Planned: a recorded sweep of V_od1 at -40, 27 and 85 C at every corner. A sweep run while
-       sizing the bias held V_od1 within 1.3 percent of 27 C at the code each corner trims to,
-       but up to 8 percent off at codes 0 and 1 on the bcs corners. The recorded project run has
-       not been run yet and is listed as open.
+     - The vod bench of the sign-off run holds the trimmed code and takes M1's overdrive at -40,
+       27 and 85 C at every corner. Its row vod_drift (at most 3 percent) was met with 1.26
+       percent at worst (ss_hot). At codes far from the trimmed one the drift is larger: a sweep
+       run while sizing the bias found up to 8 percent at codes 0 and 1 on the bcs corners.
    * - 2
      - The NMOS trim legs sink current where the loop needs I_T sourced into node R, so the loop
        has no balance point.
@@ -113,9 +113,10 @@ d417883 (run R2 of the README), unless another commit is named.
      - serious
      - Corners ff_hot_wcs (1.08 V, 85 C) and ff_cold_wcs (1.32 V, -40 C) were added to the
        project's configuration, so every row, IIP3 and its spread included, runs there.
-     - The case held: the first cut gave -12.25 dBm at ff_hot_wcs and a spread of 7.4 dB. With
-       R_L2 in rppd, M3 at M1's density and a larger follower, the sign-off run on commit d417883
-       gave -9.03 dBm there and a spread of 3.49 dB, which is still open in signoff/pending.
+     - The case held: the first cut gave -12.25 dBm at ff_hot_wcs and a spread of 7.4 dB over
+       the seven corners. With R_L2 in rppd, M3 at M1's density, a larger follower and R_P split
+       into rsil and rppd halves, the sign-off run gave -8.33 dBm there, -8.47 dBm at the lowest
+       corner (ss_cold) and a spread of 1.97 dB.
    * - R2
      - The binding rows apply after extraction, but no configuration of kind analog holds them to
        the extracted core.
