@@ -88,7 +88,7 @@ def at_corner(where, extra=""):
             f"option temp={where['temp']}\n")
 
 
-def sparam_control(where, code):
+def sparam_control(where):
     lines = []
     for sweep_code in range(8):
         lines.append(f"alterparam code={sweep_code}\n")
@@ -107,7 +107,7 @@ def sparam_control(where, code):
 
 def sparam(where, choice):
     log = run_deck(where["dir"], "sparam", measurement_deck(where, choice.code,
-                                                              sparam_control(where, choice.code)))
+                                                              sparam_control(where)))
     check_same_die(where, log, choice)
     networks = [network(where["dir"], "", code) for code in range(8)]
     trimmed = sparameter_figures(network(where["dir"], "band_", choice.code),

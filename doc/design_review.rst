@@ -57,8 +57,8 @@ that covers it. A run named "sign-off run" is ``signoff run signoff/lna.toml`` o
        9.5 to 10.4 dB.
      - serious
      - The crossing is the locked corner ss_hot_bcs, and the gain budget is sized for it.
-     - s21 row at ss_hot_bcs in the sign-off run. The cold crossing as a recorded run outside CI
-       has not been run yet.
+     - s21 row at ss_hot_bcs in the sign-off run (12.09 dB). The cold crossing ss_cold_bcs is in
+       ``make crossings``, recorded in ``doc/runs/crossings.txt`` on commit 1c1b093: 12.91 dB.
    * - 6
      - At ss_hot the noise figure reaches 4.6 to 4.8 dB, and a source resistor at 85 C reads
        0.6 dB low.
@@ -98,8 +98,9 @@ that covers it. A run named "sign-off run" is ``signoff run signoff/lna.toml`` o
      - serious
      - M4 is 104 fingers at L = 0.13 um and M5 104 fingers at L = 0.26 um (about 12 mA at tt),
        which leaves the sink close to 0.4 V at ss_cold.
-     - Planned: a recorded run at ss_cold showing IM3 rising 3 dB per dB from -36 to -30 dBm.
-       Not run yet.
+     - ``make follower-room``, recorded in ``doc/runs/follower_room.txt`` on commit 1c1b093: at
+       ss_cold the lower IM3 product rose from -76.35 to -58.15 dBm between -36 and -30 dBm per
+       tone, 3.03 dB per dB.
    * - FFT
      - One sample too many puts 2.43 GHz 0.024 bin off and reads IIP3 5 dB low.
      - minor
@@ -147,3 +148,9 @@ I_REF (start-up cell, M_ZN to M_PU); the bias draws about 1.9 mA, and supply pow
 power row; the stage 1 predictor's match gain is measured in the search as the voltage from the
 matched input to M1's gate-source; the two stretch rows pull the gain split apart and are not
 both met.
+
+The crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives
+against transistors) were run once outside CI with ``make crossings`` on commit 1c1b093, every
+bench but power at ss_cold, ss_cold_bcs, ss_hot_bcs, ss_hot_hv, ff_hot_bcs and ff_hot_wcs. Every
+binding row held there (``doc/runs/crossings.txt``). The stretch rows hold only at tt, so their
+misses printed at other corners judge nothing.

@@ -6,7 +6,6 @@ import re
 
 import numpy as np
 
-from lna.errors import MeasurementError
 from lna.ngspice import read_wrdata, values_from_log
 from lna.taylor import predicted_iip3_dbm, taylor_coefficients
 from lna.trim import choose_code
@@ -133,8 +132,6 @@ def code_figures(workdir, log, code):
 def trim_search(where, run_deck, target=None):
     """Steps the code at 27 C and 1.2 V and picks the one whose M1 gm/I_D is nearest the target."""
     target = TARGET_GM_ID if target is None else target
-    if target is None:
-        raise MeasurementError("no frozen gm/I_D target: run `make trim-target` on the typical die")
     deck = bench_circuit(where, 4) + ".control\n" + search_control() + ".endc\n.end\n"
     log = run_deck(where["dir"], "search", deck)
     figures = [code_figures(where["dir"], log, code) for code in CODES]
