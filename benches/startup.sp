@@ -5,9 +5,10 @@ LNA start-up from a supply ramp, code 4
 .options method=gear reltol=1e-4
 
 * supply and reference ramp together from 0 in 10 us
+.param reference=20u
 Vsupply vdd 0 pwl(0 0 10u {vdd})
 Vbench bench 0 pwl(0 0 10u {vdd})
-Iref bench iref pwl(0 0 10u 20u)
+Iref bench iref pwl(0 0 10u {reference})
 Rref bench iref 100meg
 
 * code 4
@@ -24,5 +25,15 @@ tran 20n 20u 0 20n uic
 meas tran i1 find i(l.xtop.xls.l1) at=20u
 let i1_ma = i1 * 1000
 print i1_ma
+
+* power-down: no reference current, the amplifier must stay off
+alterparam reference=0
+reset
+tran 20n 20u 0 20n uic
+meas tran i1_off find i(l.xtop.xls.l1) at=20u
+meas tran supply_off find i(vsupply) at=20u
+let i1_off_ua = i1_off * 1e6
+let supply_off_ua = -supply_off * 1e6
+print i1_off_ua supply_off_ua
 .endc
 .end

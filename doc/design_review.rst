@@ -143,9 +143,12 @@ that covers it. A run named "sign-off run" is ``signoff run signoff/lna.toml`` o
      - ``tests/test_same_die.py::test_reset_keeps_the_mismatch_draw`` runs
        ``tests/cases/reset_mismatch.sp``. The same-die check of finding 3 guards every run.
 
-Minor findings without a test of their own: the power-down pull-up is switched on only without
-I_REF (start-up cell, M_ZN to M_PU); the bias draws about 1.9 mA, and supply power at tt is in the
-power row; the stage 1 predictor's match gain is measured in the search as the voltage from the
+The power-down pull-up is switched on only without I_REF (start-up cell, M_ZN to M_PU). The
+startup bench ramps the supply a second time with no reference current and prints M1's current and
+the supply current at 20 us (``i1_off_ua``, ``supply_off_ua``; 0.02 and 1.5 uA at tt, 3.5 and 16 uA
+of leakage at ff_hot_wcs in ``signoff sim`` runs on commit e4754e4 with this bench), with no row of
+its own. Minor findings without a test of their own: the bias draws about 1.9 mA, and supply power
+at tt is in the power row; the stage 1 predictor's match gain is measured in the search as the voltage from the
 matched input to M1's gate-source; the two stretch rows pull the gain split apart and are not
 both met.
 

@@ -47,7 +47,7 @@ make typical    # every bench once at the typical corner (signoff sim, schematic
 make test       # netlists from xschem, then the pytest tests
 ```
 
-`make signoff` runs `signoff run signoff/lna.toml`, every row at every corner with the 20 mismatch samples, in about five minutes on 8 cores. `.ci/run` installs what it needs, runs `make test` and the sign-off of every configuration in `signoff/`, and prints `signoff/pending`, the list of what is still open.
+`make signoff` runs `signoff run signoff/lna.toml`, every row at every corner with the 20 mismatch samples, in about four minutes on 8 cores. `.ci/run` installs what it needs, runs `make test` and the sign-off of every configuration in `signoff/`, and prints `signoff/pending`, the list of what is still open.
 
 ## Blocks
 
