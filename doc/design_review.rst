@@ -145,9 +145,9 @@ that covers it. A run named "sign-off run" is ``signoff run signoff/lna.toml`` o
 
 The power-down pull-up is switched on only without I_REF (start-up cell, M_ZN to M_PU). The
 startup bench ramps the supply a second time with no reference current and prints M1's current and
-the supply current at 20 us (``i1_off_ua``, ``supply_off_ua``; 0.02 and 1.5 uA at tt, 3.5 and 16 uA
-of leakage at ff_hot_wcs in ``signoff sim`` runs on commit e4754e4 with this bench), with no row of
-its own. Minor findings without a test of their own: the bias draws about 1.9 mA, and supply power
+the supply current at 20 us (``i1_off_ua``, ``supply_off_ua``), with no row of its own. In the CI
+run of commit 0860540 they were 0.02 and 1.5 uA at tt and at most 3.5 and 16 uA, leakage at
+ff_hot_wcs. Minor findings without a test of their own: the bias draws about 1.9 mA, and supply power
 at tt is in the power row; the stage 1 predictor's match gain is measured in the search as the voltage from the
 matched input to M1's gate-source; the two stretch rows pull the gain split apart and are not
 both met.
