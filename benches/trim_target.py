@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Prints the frozen trim target: M1's gm/I_D on the typical die at code 4."""
 
-import os
 import pathlib
 import subprocess
 import sys
@@ -9,16 +8,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lna import search  # noqa: E402
-
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-HEADER = f"""* typical die, no mismatch
-.lib {KIT}/cornerMOSlv.lib mos_tt
-.lib {KIT}/cornerRES.lib res_typ
-.lib {KIT}/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
-"""
+from lna import kit, search  # noqa: E402
 
 
 def run_deck(workdir, name, text):
@@ -33,13 +23,11 @@ def run_deck(workdir, name, text):
 def main():
     workdir = ROOT / "build" / "trim_target"
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "header.spice").write_text(HEADER)
+    (workdir / "header.spice").write_text(kit.header())
     netlist = "".join((ROOT / "build/netlist" / f"{cell}.spice").read_text()
                       for cell in ("lna_stage1", "lna_stage2", "lna_buffer", "lna_bias", "lna_startup"))
     (workdir / "cells.spice").write_text(netlist)
-    spiceinit = pathlib.Path(workdir / ".spiceinit")
-    spiceinit.write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
-        f"osdi {KIT.parent}/osdi/{name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
+    (workdir / ".spiceinit").write_text(kit.spiceinit())
     where = {"header": workdir / "header.spice", "netlist": workdir / "cells.spice",
              "dir": workdir, "vdd": 1.2, "temp": 27}
     choice = search.trim_search(where, run_deck, target=0.0)

@@ -7,7 +7,7 @@ import re
 import numpy as np
 
 from lna.ngspice import read_wrdata, values_from_log
-from lna.taylor import predicted_iip3_dbm, taylor_coefficients
+from lna.taylor import predicted_iip3_dbm, refer_to_input, taylor_coefficients
 from lna.trim import choose_code
 
 IREF = 20e-6
@@ -123,10 +123,11 @@ def code_figures(workdir, log, code):
     va, im1 = printed[f"code{code}_va"], printed[f"code{code}_im1"]
     order = np.argsort(sweep_va)
     fit = taylor_coefficients(sweep_va[order], sweep_im1[order], va)
+    # the measured gain from the matched input to M1's gate-source is 2 Q_in
     gain = printed[f"match_{code}"]
+    c1, c3 = refer_to_input(fit.c1, fit.c3, q_in=gain / 2)
     return CodeFigures(code=code, va=va, im1=im1, gm_id=fit.c1 / im1, c1=fit.c1, c3=fit.c3,
-                       match_gain=gain,
-                       predicted_iip3_dbm=predicted_iip3_dbm(fit.c1 * gain, fit.c3 * gain ** 3))
+                       match_gain=gain, predicted_iip3_dbm=predicted_iip3_dbm(c1, c3))
 
 
 def trim_search(where, run_deck, target=None):
