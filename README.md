@@ -36,7 +36,7 @@ Only the sign-off command's last line counts: **only SIGNOFF PASS is signed off*
 | M1 overdrive at -40 and 85 C against 27 C (own row) | within 3 % | 1.26 % | ss_hot | 0.76 % | R3 |
 | model IIP3 against the transistors | within 2 dB | not built | | | |
 
-Run R3 is `signoff run signoff/lna.toml` on commit 30a9cb2, on the schematic with estimated wire loads, at the seven corners of `signoff/lna.toml`: the five locked ones, and ff_hot_wcs (ff, 1.08 V, 85 C) and ff_cold_wcs (ff, 1.32 V, -40 C), which pair fast transistors with slow passives. The CI run of commit 0860540 (`.ci/run` in a clean clone with an empty HOME, 4 minutes on 8 cores) gave the same table and the verdict SIGNOFF OPEN: every binding row is met on the schematic, and the model row, which has no bench yet, is the open item in `signoff/pending`. The trim picked codes 4, 3, 3, 6, 5, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs, the same in every bench, and codes 3 to 5 over the mismatch samples. In R3 each of the 55 command-bench runs found its die equal to the search's (V_A and M1's current differed by 0). The bias loop's balance error V_A - V_R stayed below 0.12 mV at codes 0 and 7 at every corner, and M1 ran at 229 to 255 mV of overdrive (against the model's threshold) at 27 C over the corners.
+Run R3 is `signoff run signoff/lna.toml` on commit 30a9cb2, on the schematic with estimated wire loads, at the seven corners of `signoff/lna.toml`: the five locked ones, and ff_hot_wcs (ff, 1.08 V, 85 C) and ff_cold_wcs (ff, 1.32 V, -40 C), which pair fast transistors with slow passives. The CI runs of commits 0860540 and d0e72b6 (`.ci/run` in a clean clone with an empty HOME, 4 minutes on 8 cores) gave the same table and the verdict SIGNOFF OPEN: every binding row is met on the schematic, and the model row, which has no bench yet, is the open item in `signoff/pending`. The trim picked codes 4, 3, 3, 6, 5, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs, the same in every bench, and codes 3 to 5 over the mismatch samples. In R3 each of the 55 command-bench runs found its die equal to the search's (V_A and M1's current differed by 0). The bias loop's balance error V_A - V_R stayed below 0.12 mV at codes 0 and 7 at every corner, and M1 ran at 229 to 255 mV of overdrive (against the model's threshold) at 27 C over the corners.
 
 ## Getting started
 
