@@ -21,7 +21,7 @@ from lna.twotone import tone_gain_db, two_tone_iip3  # noqa: E402
 
 SETTLE = 20e-9
 RECORD = 100e-9
-M1 = "@n.xtop.xcore.xstage1.xm1.nsg13_lv_nmos"
+M1 = f"@n.{search.TOP}.xcore.xstage1.xm1.nsg13_lv_nmos"
 
 
 def tone_emf(power_dbm):
@@ -176,7 +176,7 @@ def vod(where, choice):
     control = ""
     for name, temperature in temperatures.items():
         control += (f"alterparam vsup={where['vdd']}\nreset\noption temp={temperature}\nop\n"
-                    f"let vod_{name} = v(xtop.xcore.xstage1.gate) - v(xtop.s1) - {M1}[vth]\n"
+                    f"let vod_{name} = v({search.GATE_NODE}) - v({search.SOURCE_NODE}) - {M1}[vth]\n"
                     f"print vod_{name}\n")
     log = run_deck(where["dir"], "vod", measurement_deck(where, choice.code, control))
     check_same_die(where, log, choice)

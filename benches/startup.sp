@@ -2,11 +2,12 @@ LNA start-up from a supply ramp, code 4
 .include spice/coil.spice
 .include spice/lna_core.spice
 .include spice/lna_top.spice
+.include spice/package.spice
 .options method=gear reltol=1e-4
 
-* supply and reference ramp together from 0 in 10 us
+* board supply and reference ramp together from 0 in 10 us
 .param reference=20u
-Vsupply vdd 0 pwl(0 0 10u {vdd})
+Vsupply board 0 pwl(0 0 10u {vdd})
 Vbench bench 0 pwl(0 0 10u {vdd})
 Iref bench iref pwl(0 0 10u {reference})
 Rref bench iref 100meg
@@ -17,12 +18,12 @@ Rtrim1 t1 0 1k
 Rtrim2 t2 bench 1k
 
 Rsource rfin 0 50
-xtop rfin rfout iref t0 t1 t2 vdd 0 lna_top
+xpkg rfin rfout iref t0 t1 t2 board board 0 package
 Rload rfout 0 50
 
 .control
 tran 20n 20u 0 20n uic
-meas tran i1 find i(l.xtop.xls.l1) at=20u
+meas tran i1 find i(l.xpkg.xtop.xls.l1) at=20u
 let i1_ma = i1 * 1000
 print i1_ma
 
@@ -30,7 +31,7 @@ print i1_ma
 alterparam reference=0
 reset
 tran 20n 20u 0 20n uic
-meas tran i1_off find i(l.xtop.xls.l1) at=20u
+meas tran i1_off find i(l.xpkg.xtop.xls.l1) at=20u
 meas tran supply_off find i(vsupply) at=20u
 let i1_off_ua = i1_off * 1e6
 let supply_off_ua = -supply_off * 1e6

@@ -25,7 +25,7 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "header.spice").write_text(kit.header())
     netlist = "".join((ROOT / "build/netlist" / f"{cell}.spice").read_text()
-                      for cell in ("lna_stage1", "lna_stage2", "lna_buffer", "lna_bias", "lna_startup"))
+                      for cell in kit.CELLS)
     (workdir / "cells.spice").write_text(netlist)
     (workdir / ".spiceinit").write_text(kit.spiceinit())
     where = {"header": workdir / "header.spice", "netlist": workdir / "cells.spice",

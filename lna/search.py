@@ -18,10 +18,12 @@ SEARCH_VDD = 1.2
 CODES = range(8)
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-VA_NODE = "xtop.xcore.va"
-GATE_NODE = "xtop.xcore.xstage1.gate"
-SOURCE_NODE = "xtop.s1"
-M1_CURRENT = "i(l.xtop.xls.l1)"
+# probes through the package (xpkg) into lna_top (xtop)
+TOP = "xpkg.xtop"
+VA_NODE = f"{TOP}.xcore.va"
+GATE_NODE = f"{TOP}.xcore.xstage1.gate"
+SOURCE_NODE = f"{TOP}.s1"
+M1_CURRENT = f"i(l.{TOP}.xls.l1)"
 
 # M1's gm/I_D on the typical die at code 4, 27 C and 1.2 V (1/V), printed by
 # `make trim-target` and frozen here. A target halfway between codes 3 and 4 would
@@ -56,20 +58,28 @@ class TrimChoice:
         return chosen.va, chosen.im1
 
 
-def bench_circuit(where, code):
-    """lna_top between a 50 ohm source and a 50 ohm load, with its reference current and trim pins."""
-    return f"""* lna_top in its 50 ohm bench
+def source_line(temp):
+    """The 50 ohm source, making its noise at 290 K whatever the circuit's temperature."""
+    return f"Rsource tone2 rfin 50 dtemp={16.85 - float(temp):.4f}\n"
+
+
+def bench_circuit(where, code, core_include=None):
+    """lna_top in its package, between a 50 ohm source and a 50 ohm load, with its reference
+    current and trim pins."""
+    core = core_include or ROOT / "spice/lna_core.spice"
+    return f"""* lna_top in its package and 50 ohm bench
 .include {where['header']}
 .include {where['netlist']}
 .include {ROOT}/spice/coil.spice
-.include {ROOT}/spice/lna_core.spice
+.include {core}
 .include {ROOT}/spice/lna_top.spice
+.include {ROOT}/spice/package.spice
 .options method=gear reltol=1e-4
 .param code={code} vsup={where['vdd']} iref={IREF}
 .param acin=1 acout=0 atone1=0 ftone1=2.43g atone2=0 ftone2=2.45g
 
-* supply, and the bench's own supply for the reference
-Vsupply vdd 0 {{vsup}}
+* board supply for the package's two supply pins, and the bench's own for the reference
+Vsupply board 0 {{vsup}}
 Vbench bench 0 {{vsup}}
 Iref bench iref {{iref}}
 Rref bench iref 100meg
@@ -82,11 +92,10 @@ Rtrim0 pin0 t0 1k
 Rtrim1 pin1 t1 1k
 Rtrim2 pin2 t2 1k
 
-* source held at 290 K and noiseless load
+* source at 290 K and noiseless load
 Vtone1 tone1 0 dc 0 ac {{acin}} sin(0 {{atone1}} {{ftone1}})
 Vtone2 tone2 tone1 dc 0 sin(0 {{atone2}} {{ftone2}})
-Rsource tone2 rfin 50 temp=16.85
-xtop rfin rfout iref t0 t1 t2 vdd 0 lna_top
+{source_line(where['temp'])}xpkg rfin rfout iref t0 t1 t2 board board 0 package
 Rload rfout load 50 noisy=0
 Vload load 0 dc 0 ac {{acout}}
 """

@@ -4,7 +4,7 @@ import pathlib
 import shutil
 import subprocess
 
-from lna.kit import header, spiceinit  # noqa: F401
+from lna.kit import CELLS, header, spiceinit  # noqa: F401
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -25,8 +25,7 @@ def run(folder, deck_name):
 
 
 def cell_netlists():
-    names = ("lna_stage1", "lna_stage2", "lna_buffer", "lna_bias", "lna_startup")
-    paths = [ROOT / "build/netlist" / f"{name}.spice" for name in names]
+    paths = [ROOT / "build/netlist" / f"{name}.spice" for name in CELLS]
     missing = [str(path) for path in paths if not path.is_file()]
     if missing:
         raise RuntimeError(f"run `make netlists` first: missing {', '.join(missing)}")
