@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lna import search  # noqa: E402
+from lna import loop, search  # noqa: E402
 from lna.errors import MeasurementError  # noqa: E402
 from lna.ngspice import read_wrdata, values_from_log  # noqa: E402
 from lna.noise import worst_noise_figure  # noqa: E402
@@ -22,6 +22,11 @@ from lna.twotone import tone_gain_db, two_tone_iip3  # noqa: E402
 SETTLE = 20e-9
 RECORD = 100e-9
 M1 = f"@n.{search.TOP}.xcore.xstage1.xm1.nsg13_lv_nmos"
+
+# loop opened between ota and pg, injection of 1 V or 1 A
+OPEN_CORE = ROOT / "benches/lna_core_open.spice"
+CORE = f"{search.TOP}.xcore"
+INJECTED = 1.0
 
 
 def tone_emf(power_dbm):
@@ -65,10 +70,10 @@ def run_deck(workdir, name, text):
     return printed
 
 
-def measurement_deck(where, code, control):
+def measurement_deck(where, code, control, core_include=None):
     """The bench circuit, identical to the search's, with one measurement's control block."""
-    return (search.bench_circuit(where, code) + ".control\n" + search.CONTROL_SETUP
-            + search.same_die_check(code) + control + ".endc\n.end\n")
+    return (search.bench_circuit(where, code, core_include=core_include) + ".control\n"
+            + search.CONTROL_SETUP + search.same_die_check(code) + control + ".endc\n.end\n")
 
 
 def check_same_die(where, log, choice):
@@ -188,7 +193,61 @@ def vod(where, choice):
     print(f"vod_drift_pct = {drift * 100:.3f}")
 
 
-BENCHES = {"sparam": sparam, "noise": noise, "tran": tran, "twotone": twotone, "vod": vod}
+def injection(voltage, current):
+    return f"alterparam inject_v={voltage}\nalterparam inject_i={current}\n"
+
+
+def loop_control(where, codes):
+    lines = []
+    for label, code in codes.items():
+        lines.append(f"alterparam code={code}\n")
+        lines.append(at_corner(where, injection(0, 0)))
+        lines.append("op\n")
+        lines.append(f"let balance_mv_{label} = (v({CORE}.va) - v({CORE}.xbias.r)) * 1000\n")
+        lines.append(f"print balance_mv_{label}\n")
+        lines.append(at_corner(where, injection(INJECTED, 0)))
+        lines.append("ac dec 100 10 10g\n")
+        lines.append(f"wrdata voltage_{label}.txt v({CORE}.ota) v({CORE}.pg)\n")
+        lines.append(at_corner(where, injection(0, INJECTED)))
+        lines.append("ac dec 100 10 10g\n")
+        lines.append(f"wrdata current_{label}.txt i(v.{CORE}.vinject)\n")
+    return "".join(lines)
+
+
+def loop_gain(workdir, label):
+    """T by double injection, from the voltage run and the current run of one code."""
+    frequency, (v_driver, v_load) = read_wrdata(workdir / f"voltage_{label}.txt", 2,
+                                                complex_values=True)
+    current_frequency, (probe,) = read_wrdata(workdir / f"current_{label}.txt", 1,
+                                              complex_values=True)
+    if not np.array_equal(frequency, current_frequency):
+        raise MeasurementError(f"voltage and current runs of {label} differ in frequency")
+    tv = loop.voltage_ratio(v_driver, v_load)
+    ti = loop.current_ratio(*loop.injection_currents(probe, INJECTED))
+    return frequency.real, loop.double_injection(tv, ti)
+
+
+def loop_bench(where, choice):
+    codes = {"code0": 0, "code7": 7, "trimmed": choice.code}
+    log = run_deck(where["dir"], "loop", measurement_deck(where, choice.code,
+                                                          loop_control(where, codes),
+                                                          core_include=OPEN_CORE))
+    check_same_die(where, log, choice)
+    balance = values_from_log(log, [f"balance_mv_{label}" for label in codes])
+    margins = {}
+    for label in codes:
+        crossing = loop.unity_crossing(*loop_gain(where["dir"], label))
+        margins[label] = crossing.margin_deg
+        print(f"margin_deg_{label} = {crossing.margin_deg:.3f}")
+        print(f"balance_mv_{label} = {balance[f'balance_mv_{label}']:.5f}")
+        print(f"unity_hz_{label} = {crossing.frequency:.5g}")
+    _, lowest = loop.lowest_margin(margins)
+    print(f"phase_margin_deg = {lowest:.3f}")
+
+
+BENCHES = {"sparam": sparam, "noise": noise, "tran": tran, "twotone": twotone, "vod": vod,
+           "loop": loop_bench}
+CORES = {"loop": OPEN_CORE}
 
 
 def main(argv):
@@ -196,7 +255,7 @@ def main(argv):
         print(f"usage: rfbench.py {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
     where = corner()
-    choice = search.trim_search(where, run_deck)
+    choice = search.trim_search(where, run_deck, core_include=CORES.get(argv[1]))
     search.report(choice)
     BENCHES[argv[1]](where, choice)
     return 0

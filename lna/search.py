@@ -139,10 +139,11 @@ def code_figures(workdir, log, code):
                        match_gain=gain, predicted_iip3_dbm=predicted_iip3_dbm(c1, c3))
 
 
-def trim_search(where, run_deck, target=None):
+def trim_search(where, run_deck, target=None, core_include=None):
     """Steps the code at 27 C and 1.2 V and picks the one whose M1 gm/I_D is nearest the target."""
     target = TARGET_GM_ID if target is None else target
-    deck = bench_circuit(where, 4) + ".control\n" + search_control() + ".endc\n.end\n"
+    deck = (bench_circuit(where, 4, core_include=core_include) + ".control\n" + search_control()
+            + ".endc\n.end\n")
     log = run_deck(where["dir"], "search", deck)
     figures = [code_figures(where["dir"], log, code) for code in CODES]
     picked = choose_code([item.gm_id for item in figures], target)

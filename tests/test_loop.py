@@ -1,10 +1,19 @@
+import re
+import shutil
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from kit import ROOT
 from lna import MeasurementError
 from lna.loop import (current_ratio, double_injection, injection_currents, lowest_margin,
                       phase_margin, unity_crossing, voltage_ratio)
+
+sys.path.insert(0, str(ROOT / "benches"))
+import rfbench  # noqa: E402
 
 FREQUENCY = np.logspace(1, 9, 801)
 
@@ -164,3 +173,85 @@ def test_lowest_margin_bad_input_fails():
     with pytest.raises(MeasurementError):
         lowest_margin({"code0": 61.0, "code7": float("nan")})
 
+
+# the bench's own injection sources, on a known loop in ngspice
+
+SYNTHETIC = """synthetic loop with the bench's injection sources
+.param inject_v=1 inject_i=0
+
+* driver: -1000 with poles at 1 kHz and 1 MHz, behind 3.4 kohm
+Egain a 0 pg 0 -1000
+R1 a b 1k
+C1 b 0 159.15494309189535n
+Ebuffer c 0 b 0 1
+R2 c d 1k
+C2 d 0 159.15494309189535p
+Edrive emf 0 d 0 1
+Rdriver emf ota 3.4k
+
+* load: 4 pF and 10 Mohm
+Cload pg 0 4p
+Rload pg 0 10meg
+
+{injection}
+.control
+set numdgt=10
+ac dec 100 10 1g
+wrdata voltage_synthetic.txt v(ota) v(pg)
+alterparam inject_v=0
+alterparam inject_i=1
+reset
+ac dec 100 10 1g
+wrdata current_synthetic.txt i(vinject)
+.endc
+.end
+"""
+
+
+def injection_lines():
+    text = (ROOT / "benches/lna_core_open.spice").read_text()
+    lines = re.findall(r"^[VI]inject\b.*$", text, re.MULTILINE)
+    assert len(lines) == 2
+    return "\n".join(lines)
+
+
+def test_bench_reads_known_loop(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "synthetic.sp").write_text(SYNTHETIC.format(injection=injection_lines()))
+    run = subprocess.run(["ngspice", "-b", "synthetic.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    frequency, measured = rfbench.loop_gain(tmp_path, "synthetic")
+    assert frequency.size == 801
+    gain, load = two_pole(frequency), capacitive_load(frequency)
+    true = gain * load / (load + 3.4e3)
+
+    # T_v T_i - 1 cancels where |T| is far below 1, so the comparison stops at 1e-4
+    kept = np.abs(true) > 1e-4
+    assert np.count_nonzero(kept) > 500
+    assert np.max(np.abs(measured[kept] / true[kept] - 1)) < 1e-6
+    assert phase_margin(frequency, measured) == pytest.approx(phase_margin(frequency, true),
+                                                              abs=0.01)
+
+
+# the open core must stay lna_core but for the break
+
+def instances(path):
+    text = (ROOT / path).read_text()
+    return [line.split() for line in text.splitlines()
+            if line[:1].lower() == "x" or line.startswith(".subckt")]
+
+
+def test_open_core_follows_lna_core():
+    core = instances("spice/lna_core.spice")
+    opened = instances("benches/lna_core_open.spice")
+    bias = [index for index, words in enumerate(core) if words[0] == "xbias"]
+    assert len(bias) == 1
+    index = bias[0]
+    assert core[index][8:10] == ["pg", "pg"]
+    assert opened[index][8:10] == ["ota", "pg"]
+    opened[index][8] = "pg"
+    assert opened == core

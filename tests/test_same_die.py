@@ -53,3 +53,15 @@ def test_another_die_is_caught(tmp_path):
     other = die(tmp_path / "seed4", 4)
     with pytest.raises(MeasurementError, match="die differs"):
         rfbench.check_same_die(other, measured_check(other, choice.code), choice)
+
+
+def test_open_core_is_the_same_die(tmp_path):
+    # The loop bench searches and measures on its open core with the injection off. The
+    # extra branch moves the solution by a few nV, another die by mV.
+    closed = search.trim_search(die(tmp_path / "closed", 3), rfbench.run_deck)
+    opened = search.trim_search(die(tmp_path / "opened", 3), rfbench.run_deck,
+                                core_include=rfbench.OPEN_CORE)
+    assert opened.code == closed.code
+    for closed_code, opened_code in zip(closed.figures, opened.figures):
+        assert opened_code.va == pytest.approx(closed_code.va, abs=1e-6)
+        assert opened_code.im1 == pytest.approx(closed_code.im1, rel=1e-6)
