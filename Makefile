@@ -11,25 +11,28 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists test signoff typical crossings clean
+.PHONY: all deps netlists test signoff typical crossings clean
 
 all: netlists
 
 netlists: $(CELLS:%=$(NETLIST_DIR)/%.spice)
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 $(NETLIST_DIR)/%.spice: xschem/%.sch
 	@mkdir -p $(NETLIST_DIR) $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o $(NETLIST_DIR) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; rm -f $@; exit 1; }
 
-test: netlists
+test: deps netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
 	signoff run signoff/lna.toml
 
 # every bench once at the typical corner
-typical: netlists
+typical: deps netlists
 	@for bench in $(BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt || exit 1; done
 
 clean:

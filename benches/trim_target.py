@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Prints the frozen trim target: M1's gm/I_D on the typical die at code 4."""
+"""Prints the frozen trim target: the gain of the typical die at code 4."""
 
 import pathlib
 import subprocess
@@ -34,9 +34,9 @@ def main():
     for item in choice.figures:
         print(f"code {item.code}: V_A {item.va:.5f} V, M1 {item.im1 * 1e3:.4f} mA, "
               f"gm/I_D {item.gm_id:.5f} 1/V, predicted stage 1 IIP3 {item.predicted_iip3_dbm:.2f} dBm, "
-              f"match gain {item.match_gain:.3f}")
-    target = choice.figures[4].gm_id
-    print(f"TARGET_GM_ID = {target:.5f}")
+              f"match gain {item.match_gain:.3f}, gain {item.gain_db:.4f} dB")
+    target = choice.figures[4].gain_db
+    print(f"TARGET_GAIN_DB = {target:.4f}")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import numpy as np
 
 from lna.ngspice import read_wrdata, values_from_log
 from lna.taylor import predicted_iip3_dbm, refer_to_input, taylor_coefficients
-from lna.trim import choose_code
+from lna.trim import choose_gain_code
 
 IREF = 20e-6
 SEARCH_SPAN = 0.3
@@ -25,10 +25,10 @@ GATE_NODE = f"{TOP}.xcore.xstage1.gate"
 SOURCE_NODE = f"{TOP}.s1"
 M1_CURRENT = f"i(l.{TOP}.xls.l1)"
 
-# M1's gm/I_D on the typical die at code 4, 27 C and 1.2 V (1/V), printed by
-# `make trim-target` and frozen here. A target halfway between codes 3 and 4 would
-# leave the typical die on a tie that rounding decides, so code 4 is the centre.
-TARGET_GM_ID = 6.70757
+# The amplifier's gain at 2.44 GHz on the typical die at code 4, 27 C and 1.2 V (dB),
+# printed by `make trim-target` and frozen here. Code 4 is the centre, so that the typical
+# die sits on no tie.
+TARGET_GAIN_DB = 15.2399
 
 CONTROL_SETUP = "set numdgt=10\n"
 
@@ -43,6 +43,7 @@ class CodeFigures:
     c3: float
     match_gain: float
     predicted_iip3_dbm: float
+    gain_db: float
 
 
 @dataclasses.dataclass
@@ -122,12 +123,14 @@ def search_control():
         lines.append(f"wrdata sweep_{code}.txt v({VA_NODE}) {M1_CURRENT}\n")
         lines.append("ac lin 1 2.44g 2.44g\n")
         lines.append(f"let match_{code} = mag(v({GATE_NODE}) - v({SOURCE_NODE})) / mag(v(rfin))\n")
-        lines.append(f"print match_{code}\n")
+        lines.append(f"let gain_{code} = db(2 * mag(v(rfout)) / mag(v(tone1)))\n")
+        lines.append(f"print match_{code} gain_{code}\n")
     return "".join(lines)
 
 
 def code_figures(workdir, log, code):
-    printed = values_from_log(log, (f"code{code}_va", f"code{code}_im1", f"match_{code}"))
+    printed = values_from_log(log, (f"code{code}_va", f"code{code}_im1", f"match_{code}",
+                                    f"gain_{code}"))
     _, (sweep_va, sweep_im1) = read_wrdata(workdir / f"sweep_{code}.txt", 2)
     va, im1 = printed[f"code{code}_va"], printed[f"code{code}_im1"]
     order = np.argsort(sweep_va)
@@ -136,17 +139,19 @@ def code_figures(workdir, log, code):
     gain = printed[f"match_{code}"]
     c1, c3 = refer_to_input(fit.c1, fit.c3, q_in=gain / 2)
     return CodeFigures(code=code, va=va, im1=im1, gm_id=fit.c1 / im1, c1=fit.c1, c3=fit.c3,
-                       match_gain=gain, predicted_iip3_dbm=predicted_iip3_dbm(c1, c3))
+                       match_gain=gain, predicted_iip3_dbm=predicted_iip3_dbm(c1, c3),
+                       gain_db=printed[f"gain_{code}"])
 
 
 def trim_search(where, run_deck, target=None, core_include=None):
-    """Steps the code at 27 C and 1.2 V and picks the one whose M1 gm/I_D is nearest the target."""
-    target = TARGET_GM_ID if target is None else target
+    """Steps the code at 27 C and 1.2 V and picks the one whose gain at 2.44 GHz is nearest
+    the target."""
+    target = TARGET_GAIN_DB if target is None else target
     deck = (bench_circuit(where, 4, core_include=core_include) + ".control\n" + search_control()
             + ".endc\n.end\n")
     log = run_deck(where["dir"], "search", deck)
     figures = [code_figures(where["dir"], log, code) for code in CODES]
-    picked = choose_code([item.gm_id for item in figures], target)
+    picked = choose_gain_code([item.gain_db for item in figures], target)
     return TrimChoice(code=picked.code, residual=picked.residual, at_end=picked.at_end,
                       figures=figures)
 
@@ -155,10 +160,11 @@ def report(choice):
     """Prints the choice as figures that signoff records."""
     chosen = choice.figures[choice.code]
     print(f"code = {choice.code}")
-    print(f"trim_residual_gm_id = {choice.residual:.5f}")
+    print(f"trim_residual_db = {choice.residual:.4f}")
     print(f"trim_at_end = {int(choice.at_end)}")
     print(f"trim_va = {chosen.va:.6f}")
     print(f"trim_im1_ma = {chosen.im1 * 1e3:.5f}")
+    print(f"trim_gain_db = {chosen.gain_db:.4f}")
     print(f"trim_gm_id = {chosen.gm_id:.5f}")
     print(f"predicted_iip3_stage1_dbm = {chosen.predicted_iip3_dbm:.3f}")
     if choice.at_end:

@@ -16,19 +16,39 @@ class TrimChoice:
     at_end: bool
 
 
-def choose_code(figures, target):
-    """Code whose figure is nearest the target, the lower code on a tie."""
+def _checked(figures, target):
     figures = np.asarray(figures, dtype=float)
     if figures.shape != (CODES,):
         raise MeasurementError(f"expected {CODES} figures, got shape {figures.shape}")
     if not (np.all(np.isfinite(figures)) and np.isfinite(target)):
         raise MeasurementError("figure or target is NaN or inf")
+    return figures
 
+
+def _nearest(figures, target):
     # Distances equal but for rounding count as a tie, so that a target
     # halfway between two codes always lands on the lower one.
     distance = np.abs(figures - target)
     tolerance = 1e-9 * max(np.max(np.abs(figures)), abs(target))
-    code = int(np.flatnonzero(distance <= distance.min() + tolerance)[0])
+    return int(np.flatnonzero(distance <= distance.min() + tolerance)[0])
 
+
+def choose_code(figures, target):
+    """Code whose figure is nearest the target, the lower code on a tie."""
+    figures = _checked(figures, target)
+    code = _nearest(figures, target)
     return TrimChoice(code=code, residual=float(figures[code] - target),
                       at_end=code in (0, CODES - 1))
+
+
+def choose_gain_code(gains, target):
+    """Code whose gain is nearest the target among the codes up to the gain's peak,
+    the lower code on a tie."""
+    gains = _checked(gains, target)
+
+    # Past its peak the gain falls again because M3 runs out of room at o2, so a code
+    # there can read near the target while its IIP3 collapses. Those codes are never used.
+    top = int(np.argmax(gains))
+    code = _nearest(gains[:top + 1], target)
+    return TrimChoice(code=code, residual=float(gains[code] - target),
+                      at_end=code in (0, top, CODES - 1))

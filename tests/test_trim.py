@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lna import MeasurementError, choose_code
+from lna import MeasurementError, choose_code, choose_gain_code
 
 # c1/I_D of M1 in 1/V, falling as the code raises the overdrive
 FALLING = [9.8, 9.2, 8.7, 8.3, 7.9, 7.6, 7.3, 7.0]
@@ -63,3 +63,49 @@ def test_bad_input_fails():
         choose_code(FALLING[:3] + [np.nan] + FALLING[4:], 8.0)
     with pytest.raises(MeasurementError):
         choose_code(FALLING, np.nan)
+
+
+# amplifier gain in dB against code: rising, and on a die whose o2 runs out of room,
+# rising to a peak at code 4 and falling back through the target above it
+GAIN_RISING = [6.4, 9.4, 11.8, 13.7, 15.2, 16.4, 17.3, 17.8]
+GAIN_PEAKED = [13.8, 15.9, 17.5, 18.6, 19.1, 19.0, 17.8, 15.5]
+
+
+def test_gain_code_nearest_on_the_rising_branch():
+    choice = choose_gain_code(GAIN_RISING, 15.24)
+    assert (choice.code, choice.at_end) == (4, False)
+    assert choice.residual == pytest.approx(-0.04)
+    assert choose_gain_code(GAIN_RISING, 14.0).code == 3
+    assert choose_gain_code(GAIN_RISING, 14.6).code == 4
+
+
+def test_gain_code_ignores_the_falling_branch():
+    # code 7 reads 15.5 dB, nearer 15.24 than code 1's 15.9, but lies past the peak
+    choice = choose_gain_code(GAIN_PEAKED, 15.24)
+    assert choice.code == 1
+    assert choice.residual == pytest.approx(0.66)
+    assert choose_gain_code(GAIN_PEAKED, 25.0).code == 4
+    assert choose_gain_code(GAIN_PEAKED, 25.0).at_end
+
+
+def test_gain_code_tie_takes_lower_code():
+    figures = [0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75]
+    assert choose_gain_code(figures, 0.625).code == 2
+    assert choose_gain_code(figures, 0.875).code == 3
+
+
+def test_gain_code_range_ends_are_flagged():
+    high = choose_gain_code(GAIN_RISING, 19.0)
+    assert (high.code, high.at_end) == (7, True)
+    assert high.residual == pytest.approx(-1.2)
+    low = choose_gain_code(GAIN_RISING, 3.0)
+    assert (low.code, low.at_end) == (0, True)
+
+
+def test_gain_code_bad_input_fails():
+    with pytest.raises(MeasurementError):
+        choose_gain_code(GAIN_RISING[:7], 15.0)
+    with pytest.raises(MeasurementError):
+        choose_gain_code(GAIN_RISING[:2] + [np.inf] + GAIN_RISING[3:], 15.0)
+    with pytest.raises(MeasurementError):
+        choose_gain_code(GAIN_RISING, np.nan)
