@@ -143,10 +143,23 @@ def noise(where, choice):
     print(f"nf_db = {worst_noise_figure(frequency, inoise):.4f}")
 
 
-def transient_control(where, tones, stop):
+def transient_control(where, tones, stop, record="tran.txt"):
     sources = "".join(f"alterparam {name}={value}\n" for name, value in tones.items())
     return (at_corner(where, sources)
-            + f"tran 2p {stop} 0 2p\nwrdata tran.txt v(rfout)\n")
+            + f"tran 2p {stop} 0 2p\nwrdata {record} v(rfout)\n")
+
+
+def two_tones(power):
+    return {"atone1": tone_emf(power), "ftone1": 2.43e9, "atone2": tone_emf(power), "ftone2": 2.45e9}
+
+
+TWO_TONE_STOP = f"{(SETTLE + RECORD) * 1e9 + 0.5:g}n"
+
+
+def two_tone_result(path, power):
+    time, (output,) = read_wrdata(path, 1)
+    return two_tone_iip3(time, output, 2.43e9, 2.45e9, power, load=50.0,
+                         settle=SETTLE, record=RECORD)
 
 
 def tran(where, choice):
@@ -161,18 +174,30 @@ def tran(where, choice):
 
 def twotone(where, choice):
     power = input_power_dbm()
-    tones = {"atone1": tone_emf(power), "ftone1": 2.43e9, "atone2": tone_emf(power), "ftone2": 2.45e9}
-    control = transient_control(where, tones, f"{(SETTLE + RECORD) * 1e9 + 0.5:g}n")
+    control = transient_control(where, two_tones(power), TWO_TONE_STOP)
     log = run_deck(where["dir"], "twotone", measurement_deck(where, choice.code, control))
     check_same_die(where, log, choice)
-    time, (output,) = read_wrdata(where["dir"] / "tran.txt", 1)
-    result = two_tone_iip3(time, output, 2.43e9, 2.45e9, power, load=50.0,
-                           settle=SETTLE, record=RECORD)
+    result = two_tone_result(where["dir"] / "tran.txt", power)
     print(f"iip3_dbm = {result.iip3_dbm:.4f}")
     print(f"gain_db = {result.gain_db:.4f}")
     print(f"iip3_lower_dbm = {result.iip3_lower_dbm:.4f}")
     print(f"iip3_upper_dbm = {result.iip3_upper_dbm:.4f}")
     print(f"im3_lower_dbm = {result.im3_dbm[0]:.4f}")
+
+
+def code_sweep(where, choice):
+    """Two-tone IIP3 and gain at every code on the searched die, beside the search's gain."""
+    power = input_power_dbm()
+    control = "".join(f"alterparam code={code}\n"
+                      + transient_control(where, two_tones(power), TWO_TONE_STOP, f"tran_{code}.txt")
+                      for code in search.CODES)
+    log = run_deck(where["dir"], "code_sweep", measurement_deck(where, choice.code, control))
+    check_same_die(where, log, choice)
+    for code in search.CODES:
+        result = two_tone_result(where["dir"] / f"tran_{code}.txt", power)
+        print(f"iip3_dbm_code{code} = {result.iip3_dbm:.4f}")
+        print(f"gain_db_code{code} = {result.gain_db:.4f}")
+        print(f"search_gain_db_code{code} = {choice.figures[code].gain_db:.4f}")
 
 
 def vod(where, choice):
@@ -246,7 +271,7 @@ def loop_bench(where, choice):
 
 
 BENCHES = {"sparam": sparam, "noise": noise, "tran": tran, "twotone": twotone, "vod": vod,
-           "loop": loop_bench}
+           "loop": loop_bench, "code_sweep": code_sweep}
 CORES = {"loop": OPEN_CORE}
 
 
