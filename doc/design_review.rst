@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases by hand and reported the faults below, each with its failing case. A second reading
-of the plan added cases R1 to R4. This table keeps each case that held, its fix and the test or run
-that covers it. A run named "sign-off run" is ``signoff run signoff/lna.toml`` on the schematic at commit
-30a9cb2 (run R3 of the README), unless another commit is named.
+of the plan added cases R1 to R4. A second review, held once every row was met on the schematic,
+read the circuit as built and added cases S1 to S6 and the minor ones after them. This table keeps
+each case that held, its fix and the test or run that covers it. A run named "sign-off run" is
+``signoff run signoff/lna.toml`` on the schematic with the package, at commit 0c05a39 (run R4),
+unless another run is named. Run R3, on commit 30a9cb2, had no package and trimmed by M1's gm/I_D.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +34,8 @@ that covers it. A run named "sign-off run" is ``signoff run signoff/lna.toml`` o
        has no balance point.
      - serious
      - A PMOS mirror (M_TD, M_TO) turns the summed leg current round into node R.
-     - Loop bench in the sign-off run: V_A - V_R at codes 0 and 7 is below 0.12 mV at every
-       corner (largest 0.112 mV at ss_hot_bcs, code 0).
+     - Loop bench in the sign-off run: V_A - V_R at codes 0, 7 and the trimmed code is below
+       0.12 mV at every corner.
    * - 3
      - A search deck with only part of the circuit draws a different mismatch die from the
        two-tone, so the trim adds error instead of removing it.
@@ -50,23 +52,23 @@ that covers it. A run named "sign-off run" is ``signoff run signoff/lna.toml`` o
      - serious
      - sparam, noise, tran and twotone are command benches that run the trim search first and
        print the code. K and |delta| are the worst over all eight codes.
-     - Sign-off run: the four benches print the same code at every corner (tt 4, ss_hot 3,
-       ss_cold 3, ss_hot_bcs 6, ff_cold 5, ff_hot_wcs 2, ff_cold_wcs 2).
+     - Sign-off run: the six command benches print the same code at every corner (tt 4,
+       ss_hot 2, ss_cold 2, ss_hot_bcs 7, ff_cold 6, ff_hot_wcs 2, ff_cold_wcs 2).
    * - 5
      - Slow transistors with fast passives (rsil 14 percent low, gm 26 percent low) give S21 of
        9.5 to 10.4 dB.
      - serious
      - The crossing is the locked corner ss_hot_bcs, and the gain budget is sized for it.
-     - s21 row at ss_hot_bcs in the sign-off run (12.09 dB). The cold crossing ss_cold_bcs is in
-       ``make crossings``, recorded in ``doc/runs/crossings.txt`` on commit 1c1b093: 12.91 dB.
+     - s21 row at ss_hot_bcs in the sign-off run (12.70 dB). The cold crossing ss_cold_bcs is in
+       ``make crossings``, recorded in ``doc/runs/crossings.txt``.
    * - 6
      - At ss_hot the noise figure reaches 4.6 to 4.8 dB, and a source resistor at 85 C reads
        0.6 dB low.
      - serious
-     - The noise bench holds its 50 ohm source at 290 K (``temp=16.85``) and its load is
-       noiseless. M1 and M3 carry about 7.5 mA each.
-     - nf row at ss_hot and ss_hot_bcs in the sign-off run. ``tests/test_noise.py`` checks the
-       method on matched 3 dB and 6 dB pads in ngspice.
+     - The noise bench holds its 50 ohm source at 290 K (by ``dtemp``, see S4) and its load is
+       noiseless. M1 and M3 carry about 7.5 mA each at tt.
+     - nf row at ss_hot and ss_hot_bcs in the sign-off run (3.19 and 2.94 dB).
+       ``tests/test_noise.py`` checks the method on matched 3 dB and 6 dB pads in ngspice.
    * - 7
      - At ss_cold, code 7, a five-transistor OTA cannot pull the loop PMOS gates to 0.30 V, so
        the loop stops regulating while its phase margin still looks fine.
@@ -75,8 +77,8 @@ that covers it. A run named "sign-off run" is ``signoff run signoff/lna.toml`` o
        at the load mirror's current density instead of the planned NMOS one, because an NMOS
        stage's gate level is unrelated to its own V_GS and leaves a systematic offset of a few
        millivolts. Its output reaches the sink's V_dsat of about 0.1 V.
-     - Loop bench in the sign-off run at ss_cold: balance error 0.05 and -0.04 mV at codes 0 and
-       7, phase margin 89 and 91 degrees.
+     - Loop bench in the sign-off run at ss_cold: balance error below 0.06 mV at codes 0, 7 and
+       the trimmed code, phase margin 83.3 degrees or more by double injection.
    * - 8
      - The gain split of the Soorapanth and Lee paper, section IV, gives G1 near 2 dB and NF
        near 5.5 dB, over the noise row.
@@ -90,9 +92,11 @@ that covers it. A run named "sign-off run" is ``signoff run signoff/lna.toml`` o
      - serious
      - I_T = I_REF (0.70 + 0.0857 code), M_A two fingers and M_B eight, ties to the lower code,
        the end codes flagged.
-     - The command benches print the code, its gm/I_D residual and an end flag at every corner
-       and mismatch sample (20 samples at tt picked codes 3 to 5). ``tests/test_trim.py`` covers
-       a tie in both orders and a best code at either end.
+     - The command benches print the code, its gain residual and an end flag at every corner
+       and mismatch sample (20 samples at tt picked codes 3 to 5, at ff_hot_wcs codes 1 to 3).
+       ``tests/test_trim.py`` covers a tie in both orders and a best code at either end. Since
+       the trim holds the gain (S6), the range is used from code 1 to 7, and ss_hot_bcs sits at
+       code 7, flagged.
    * - 10
      - At ss_cold the two-tone envelope takes 95 mV of the follower's 0.13 V of room.
      - serious
@@ -116,8 +120,9 @@ that covers it. A run named "sign-off run" is ``signoff run signoff/lna.toml`` o
        project's configuration, so every row, IIP3 and its spread included, runs there.
      - The case held: the first cut gave -12.25 dBm at ff_hot_wcs and a spread of 7.4 dB over
        the seven corners. With R_L2 in rppd, M3 at M1's density, a larger follower and R_P split
-       into rsil and rppd halves, the sign-off run gave -8.33 dBm there, -8.47 dBm at the lowest
-       corner (ss_cold) and a spread of 1.97 dB.
+       into rsil and rppd halves, run R3 gave -8.47 dBm at the lowest corner and a spread of
+       1.97 dB. Both corners are now locked. In the sign-off run IIP3 is -8.32 dBm at
+       ff_hot_wcs, the lowest corner, and the spread 1.40 dB.
    * - R2
      - The binding rows apply after extraction, but no configuration of kind analog holds them to
        the extracted core.
@@ -129,8 +134,9 @@ that covers it. A run named "sign-off run" is ``signoff run signoff/lna.toml`` o
      - Predicted IIP3 is not monotonic in overdrive, so a search for the code nearest a frozen
        IIP3 target can pick a code far below the wanted overdrive.
      - serious
-     - The search picks the code whose M1 c1/I_D (gm/I_D, monotonic in overdrive) is nearest the
-       typical die's value at code 4. Predicted IIP3 is printed beside it as a check.
+     - The search picked the code whose M1 c1/I_D (gm/I_D, monotonic in overdrive) is nearest
+       the typical die's value at code 4. Since S6 it picks by the amplifier's gain instead,
+       and predicted IIP3 and gm/I_D are printed beside it as checks.
      - The case held: on the typical die (``make trim-target``) predicted stage 1 IIP3 over codes
        0 to 7 was -0.5, 5.3, 11.9, 6.6, 5.3, 4.8, 4.5 and 4.2 dBm, while gm/I_D fell steadily
        from 9.84 to 5.22 per volt.
@@ -143,17 +149,112 @@ that covers it. A run named "sign-off run" is ``signoff run signoff/lna.toml`` o
      - ``tests/test_same_die.py::test_reset_keeps_the_mismatch_draw`` runs
        ``tests/cases/reset_mismatch.sp``. The same-die check of finding 3 guards every run.
 
+   * - S1
+     - With the package's bond wire on VDD and no on-chip decoupling, the three stages feed back
+       through the supply: K = -1.4 at tt and S21 4 dB high.
+     - serious
+     - The buffer has its own supply pin vddb. lna_core and the buffer's pin each hold lna_decap
+       (49 pF of cap_cmim units behind about 2 ohm of rsil, sized on K and on S21 at
+       ss_hot_bcs). Every bench places lna_top in spice/package.spice (1 nH with 0.3 ohm on each
+       supply pin, ground ideal).
+     - The case held: ``make package-cases`` (``doc/runs/package_no_decoupling.txt``) gives
+       K = -1.67 with one pin and no decoupling at tt, and K = 5.8 with two pins and none. The
+       sign-off run, with the package at every corner and over all eight codes: K 159 or more,
+       \|delta\| 0.985 or less, S21 12.70 dB or more.
+   * - S2
+     - A flat extracted core loses the net and device names the benches probe.
+     - serious
+     - Each leaf drawn as its own cell and listed with its layout, V_od read without a device's
+       vth.
+     - Not built yet. The layout is open in signoff/pending.
+   * - S3
+     - One extracted device per finger makes the benches about 14 times slower.
+     - serious
+     - Fewer, wider fingers in the bias and start-up, or a finger-merged extracted netlist.
+     - Not built yet. The layout is open in signoff/pending.
+   * - S4
+     - The noise bench's source line ``temp=16.85`` makes noise at 317 K, so NF read 0.2 dB
+       high, and the pad test never ran that line.
+     - serious
+     - The source line is written by ``lna.search.source_line`` with ``dtemp`` from the
+       corner's temperature.
+     - ``tests/test_noise.py`` runs its pads through that function at -40, 27 and 85 C (NF equal
+       to the loss within 0.002 dB), fails the old line kept in
+       ``tests/cases/source_instance_temp.sp``, and agrees with ngspice's own S-parameter noise
+       figure within 1e-4 dB. NF at tt is now 2.31 dB (it read 2.53 dB in R3).
+   * - S5
+     - The leaf schematics are typed out by scripts as grids of symbols with net labels and no
+       wires.
+     - serious
+     - The leaves drawn by hand in xschem with wires, and the generators retired.
+     - Not done yet, listed in signoff/pending. The new leaf lna_decap is drawn with wires.
+   * - S6
+     - At ff_hot_wcs, 2 of 20 mismatch dice fell below -10 dBm, because each code up costs 2 dB
+       of IIP3 there and the dice with more gain took the higher code.
+     - serious
+     - The trim picks the code whose gain at 2.44 GHz, 27 C and 1.2 V is nearest the typical
+       die's at code 4, among codes up to the gain's peak (doc/notes/rf-iip3-mismatch-hot-wcs.md).
+     - The case held with the package and the old trim: -10.21 dBm worst. Row iip3_mismatch in the
+       sign-off run: -8.35 dBm worst at ff_hot_wcs (codes 1 to 3) and -8.00 dBm at tt.
+       ``make code-sweep`` records IIP3 and gain at every code and corner.
+   * - S-m1
+     - ss_hot_bcs trims near the top of the range, so mismatch dice can run out of codes.
+     - minor
+     - With the gain trim ss_hot_bcs takes code 7 and is 0.65 dB short of the target, so the code
+       of margin is not kept. S21 is what the margin was for, and the gain trim gives more of it.
+     - ``make s21-mismatch`` (``doc/runs/s21_mismatch_ss_hot_bcs.txt``): over 20 dice S21 is
+       11.47 to 13.47 dB, all at code 7. The gm/I_D trim gave 10.75 to 12.10 dB on the same dice
+       (commit a08745a), below the row on some.
+   * - S-m2
+     - Voltage injection at the OTA output overstates the loop's phase margin by 6 to 8 degrees.
+     - minor
+     - Middlebrook's double injection at codes 0, 7 and the trimmed code.
+     - bias_loop_pm in the sign-off run: 79.0 degrees worst (ff_cold). ``tests/test_loop.py``
+       checks the combination on a loop of known Z_o and Z_L.
+   * - S-m3
+     - The package costs S21 at ss_hot_bcs, and the tank and match sit above the band.
+     - minor
+     - R_D was set where K peaks, which also costs the least S21 (0.15 dB better than 4 ohm).
+       Lg, Ls and Ld are re-tuned once after extraction.
+     - Sign-off run: S21 12.70 dB at ss_hot_bcs. The re-tune is not done yet (layout).
+   * - S-m4
+     - Magic's cap_cmim generator clamps w and l at 30 um.
+     - minor
+     - Capacitors over 30 um a side become unit arrays.
+     - lna_decap is built of 30 um units. C_IN, C_F, C_C2, C_T, C_C3 and C_OUT are still single
+       instances, open with the layout.
+   * - S-m5
+     - Once the leaves carry layouts, a fault in a schematic alone reaches LVS and no row.
+     - minor
+     - Circuit faults patch the schematic and the layout script together, or sit in the buffer or
+       the coils.
+     - No fault is built yet (signoff/pending).
+   * - S-m6
+     - R_P2 and R_L2 are mostly rppd head resistance, and R_L2 carries 7 mA.
+     - minor
+     - The kit's current density is checked when the leaves are drawn.
+     - Not done yet (layout).
+   * - S-m7
+     - S22 is -2.45 dB and no row covers it.
+     - minor
+     - The datasheet states it.
+     - The datasheet is not written yet (signoff/pending).
+
 The power-down pull-up is switched on only without I_REF (start-up cell, M_ZN to M_PU). The
 startup bench ramps the supply a second time with no reference current and prints M1's current and
-the supply current at 20 us (``i1_off_ua``, ``supply_off_ua``), with no row of its own. In the CI
-run of commit 0860540 they were 0.02 and 1.5 uA at tt and at most 3.5 and 16 uA, leakage at
-ff_hot_wcs. Minor findings without a test of their own: the bias draws about 1.9 mA, and supply power
-at tt is in the power row; the stage 1 predictor's match gain is measured in the search as the voltage from the
-matched input to M1's gate-source; the two stretch rows pull the gain split apart and are not
+the supply current at 20 us (``i1_off_ua``, ``supply_off_ua``), with no row of its own. In the
+sign-off run they were 0.02 and 1.5 uA at tt and at most 3.5 and 16 uA, leakage at ff_hot_wcs.
+Minor findings without a test of their own: the bias draws about 1.9 mA, and supply power at tt is
+in the power row; the stage 1 predictor's match gain is measured in the search as the voltage from
+the matched input to M1's gate-source; the two stretch rows pull the gain split apart and are not
 both met.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives
-against transistors) were run once outside CI with ``make crossings`` on commit 1c1b093, every
-bench but power at ss_cold, ss_cold_bcs, ss_hot_bcs, ss_hot_hv, ff_hot_bcs and ff_hot_wcs. Every
-binding row held there (``doc/runs/crossings.txt``). The stretch rows hold only at tt, so their
-misses printed at other corners judge nothing.
+against transistors) were run again with the package and the gain trim, outside CI, with ``make
+crossings`` on commit e20a511, whose tree differed from the commit only in documents and the
+Makefile: every bench but power at ss_cold, ss_cold_bcs, ss_hot_bcs,
+ss_hot_hv, ff_hot_bcs and ff_hot_wcs. Every binding row held there (``doc/runs/crossings.txt``).
+The lowest figures were S21 12.70 dB (ss_hot_bcs), IIP3 -8.32 dBm (ff_hot_wcs), NF 2.94 dB
+(ss_hot_bcs), K 156 (ss_hot_hv), start-up 4.53 mA (ss_cold_bcs) and phase margin 79.3 degrees
+(ss_cold_bcs). The stretch rows hold only at tt, so their misses printed at other corners judge
+nothing.

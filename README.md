@@ -1,8 +1,10 @@
 # louver-front: 2.44 GHz LNA on IHP SG13G2
 
-louver-front is a two-stage CMOS low-noise amplifier for a 2.4 GHz receiver on IHP SG13G2, built from sg13_lv MOS on one 1.2 V supply. A cascode first stage with inductive source degeneration is matched to 50 ohm, a resistively loaded common-source stage adds gain, and a source follower drives a 50 ohm load. Both gain stages are biased at constant overdrive by a replica loop, and a 3-bit trim on pins, chosen once per die at 27 C and 1.2 V, corrects the resistor and replica spread, so that the input IP3 holds at every corner.
+louver-front is a two-stage CMOS low-noise amplifier for a 2.4 GHz receiver on IHP SG13G2, built from sg13_lv MOS on one 1.2 V supply. A cascode first stage with inductive source degeneration is matched to 50 ohm, a resistively loaded common-source stage adds gain, and a source follower drives a 50 ohm load. Both gain stages are biased at constant overdrive by a replica loop, and a 3-bit trim on pins, chosen once per die at 27 C and 1.2 V, corrects the resistor and replica spread, so that the input IP3 holds at every corner. Its sign-off is the `signoff` command installed on the machine, and only its verdict SIGNOFF PASS is signed off.
 
 ```
+                          package: 1 nH + 0.3 ohm on each supply pin, ground ideal
+ board 1.2 V ---bond--- vdd (core)                        board 1.2 V ---bond--- vddb (buffer)
              Lg                                                      rfout
  rfin ---/\/\/\--- g1 --+-- lna_stage1 --- d1 --- lna_stage2 --- o2 --- lna_buffer ---> 50 ohm
                         |    M1 / M2        |      M3, R_L2             M4 / M5
@@ -12,42 +14,44 @@ louver-front is a two-stage CMOS low-noise amplifier for a 2.4 GHz receiver on I
                  va ---------------- lna_bias ----------------------------+
                          vg2 -------  replica loop, OTA, trim DAC  <--- iref, t2 t1 t0
                                           |
-                                     lna_startup
+                                     lna_startup        lna_decap on vdd and on vddb
 ```
 
 ## Results
 
-Only the sign-off command's last line counts: **only SIGNOFF PASS is signed off**. The figures below are worst over the corners, from the schematic (no layout is drawn yet), made by the sign-off run named in the last column.
+Only the sign-off command's last line counts: **only SIGNOFF PASS is signed off**. The figures below are worst over the corners, from the schematic in its package (no layout is drawn yet), made by the sign-off run named in the last column.
 
 | row | limit | worst, schematic | at | typical (tt) | run |
 |---|---|---|---|---|---|
-| S21, 2.40 to 2.48 GHz | at least 11 dB | 12.09 dB | ss_hot_bcs | 15.40 dB | R3 |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -13.35 dB | ff_cold | -18.02 dB | R3 |
-| Rollett K, 0.1 to 20 GHz, all eight codes | above 1 | 2951 | ff_hot_wcs | 3897 | R3 |
-| \|delta\|, 0.1 to 20 GHz, all eight codes | below 1 | 0.985 | ff_cold_wcs | 0.984 | R3 |
-| noise figure, .noise, source at 290 K | at most 4.5 dB (stretch 3 dB at tt) | 3.26 dB | ss_hot_bcs | 2.53 dB | R3 |
-| IIP3 per tone after trim | at least -10 dBm (stretch -7 dBm at tt) | -8.47 dBm | ss_cold | -7.78 dBm, stretch missed | R3 |
-| IIP3 spread across corners | at most 3 dB | 1.97 dB | ss_hot_bcs against ss_cold | | R3 |
-| IIP3 over 20 mismatch samples, each trimmed | at least -10 dBm | -8.42 dBm | tt sample 19 | | R3 |
-| supply power, idle | at most 36 mW at tt | | | 34.71 mW | R3 |
-| gain of a 2.44 GHz tone, transient, own bias | at least 11 dB | 12.11 dB | ss_hot_bcs | 15.39 dB | R3 |
-| M1 current 20 us after a supply ramp from 0 | at least 1 mA | 4.82 mA | ss_hot_bcs | 7.67 mA | R3 |
-| bias loop phase margin, codes 0 and 7 | at least 45 deg | 85.9 deg | ss_hot_bcs | 87.5 deg | R3 |
-| M1 overdrive at -40 and 85 C against 27 C (own row) | within 3 % | 1.26 % | ss_hot | 0.76 % | R3 |
+| S21, 2.40 to 2.48 GHz | at least 11 dB | 12.70 dB | ss_hot_bcs | 15.22 dB | R4 |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -12.23 dB | ff_cold | -17.52 dB | R4 |
+| Rollett K, 0.1 to 20 GHz, all eight codes | above 1 | 159 | ff_cold | 178 | R4 |
+| \|delta\|, 0.1 to 20 GHz, all eight codes | below 1 | 0.985 | ff_cold_wcs | 0.984 | R4 |
+| noise figure, .noise, source at 290 K | at most 4.5 dB (stretch 3 dB at tt) | 3.19 dB | ss_hot | 2.31 dB | R4 |
+| IIP3 per tone after trim | at least -10 dBm (stretch -7 dBm at tt) | -8.32 dBm | ff_hot_wcs | -7.74 dBm, stretch missed | R4 |
+| IIP3 spread across corners | at most 3 dB | 1.40 dB | ff_hot_wcs against ss_hot_bcs | | R4 |
+| IIP3 over 20 mismatch samples, each trimmed, at tt and ff_hot_wcs | at least -10 dBm | -8.35 dBm | ff_hot_wcs sample 18 | -8.00 dBm (tt sample 5) | R4 |
+| supply power, idle, both pins | at most 36 mW at tt | | | 34.58 mW | R4 |
+| gain of a 2.44 GHz tone, transient, own bias | at least 11 dB | 12.73 dB | ss_hot_bcs | 15.19 dB | R4 |
+| M1 current 20 us after a supply ramp from 0 | at least 1 mA | 4.80 mA | ss_hot_bcs | 7.64 mA | R4 |
+| bias loop phase margin, double injection, codes 0, 7 and trimmed | at least 45 deg | 79.0 deg | ff_cold | 81.2 deg | R4 |
+| M1 overdrive at -40 and 85 C against 27 C (own row) | within 3 % | 1.41 % | ss_hot_bcs | 0.77 % | R4 |
 | model IIP3 against the transistors | within 2 dB | not built | | | |
 
-Run R3 is `signoff run signoff/lna.toml` on commit 30a9cb2, on the schematic with estimated wire loads, at the seven corners of `signoff/lna.toml`: the five locked ones, and ff_hot_wcs (ff, 1.08 V, 85 C) and ff_cold_wcs (ff, 1.32 V, -40 C), which pair fast transistors with slow passives. The CI runs of commits 0860540 and d0e72b6 (`.ci/run` in a clean clone with an empty HOME, 4 minutes on 8 cores) gave the same table and the verdict SIGNOFF OPEN: every binding row is met on the schematic, and the model row, which has no bench yet, is the open item in `signoff/pending`. The trim picked codes 4, 3, 3, 6, 5, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs, the same in every bench, and codes 3 to 5 over the mismatch samples. In R3 each of the 55 command-bench runs found its die equal to the search's (V_A and M1's current differed by 0). The bias loop's balance error V_A - V_R stayed below 0.12 mV at codes 0 and 7 at every corner, and M1 ran at 229 to 255 mV of overdrive (against the model's threshold) at 27 C over the corners.
+Run R4 is `signoff run signoff/lna.toml` on commit 0c05a39, on the schematic with estimated wire loads and the package, at the seven locked corners, with 20 mismatch samples at tt and at ff_hot_wcs. Its verdict was SIGNOFF OPEN: every binding row is met on the schematic, and the model row, which has no bench yet, is open in `signoff/pending` with the other parts not built yet. The trim picked codes 4, 2, 2, 7, 6, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs, the same in every bench, codes 3 to 5 over the tt samples and 1 to 3 over the ff_hot_wcs samples. Every command-bench run found its die equal to the search's (V_A and M1's current differed by 0). The bias loop's balance error V_A - V_R stayed below 0.12 mV at codes 0, 7 and the trimmed code at every corner.
+
+Runs outside CI, each recorded in `doc/runs/` with its command and commit: the crossings of the specification's ranges (`make crossings`, every binding row met at ss_cold, ss_cold_bcs, ss_hot_bcs, ss_hot_hv, ff_hot_bcs and ff_hot_wcs), IIP3 and gain at every code and corner (`make code-sweep`), S21 over 20 mismatch samples at ss_hot_bcs (`make s21-mismatch`, 11.47 dB lowest), the package without decoupling (`make package-cases`) and the follower's room at ss_cold (`make follower-room`, from before the package).
 
 ## Getting started
 
 The project needs ngspice 45, xschem, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on the machine. signoff is not part of this project. Its last line is its verdict, and only SIGNOFF PASS is signed off.
 
 ```
-make typical    # every bench once at the typical corner (signoff sim, schematic)
-make test       # netlists from xschem, then the pytest tests
+make typical    # Python packages, netlists, every bench once at the typical corner (signoff sim)
+make test       # Python packages, netlists from xschem, then the pytest tests
 ```
 
-`make signoff` runs `signoff run signoff/lna.toml`, every row at every corner with the 20 mismatch samples, in about four minutes on 8 cores. `.ci/run` installs what it needs, runs `make test` and the sign-off of every configuration in `signoff/`, and prints `signoff/pending`, the list of what is still open.
+`make signoff` runs `signoff run signoff/lna.toml`, every row at every corner with the 20 mismatch samples at tt and ff_hot_wcs, in about five minutes on 8 cores. `.ci/run` installs what it needs, runs `make test` and the sign-off of every configuration in `signoff/`, and prints `signoff/pending`, the list of what is still open.
 
 ## Blocks
 
@@ -58,13 +62,19 @@ make test       # netlists from xschem, then the pytest tests
 | lna_buffer | xschem | M4 follower (104 fingers, L = 0.13 um), M5 sink (104 fingers, L = 0.26 um, 52 times the bias diode), 6 pF output coupling |
 | lna_bias | xschem | replicas M_A (2 fingers) and M_B (8 fingers), R_OD of rppd and rsil, two-stage OTA, trim DAC turned round by a PMOS mirror, VG2 replica M_C, VBN diode |
 | lna_startup | xschem | pulls the OTA output down while V_A is low, with a current copied from I_REF; holds the loop off without I_REF |
-| lna_core | SPICE | stage 1, stage 2, bias and start-up |
-| lna_top | SPICE | core, buffer and the three coils (Lg 7 nH, Ls 0.6 nH, Ld 2 nH) |
+| lna_decap | xschem, drawn with wires | supply decoupling: 36 cap_cmim units of 30 by 30 um (49 pF) behind R_D, about 2 ohm of rsil |
+| lna_core | SPICE | stage 1, stage 2, bias, start-up and one lna_decap on vdd |
+| lna_top | SPICE | core, buffer on its own pin vddb with its own lna_decap, and the three coils (Lg 7 nH, Ls 0.6 nH, Ld 2 nH) |
 | coil | SPICE | L in series with 2 pi 2.44 GHz L / 10, so Q = 10 at 2.44 GHz |
+| package | SPICE | lna_top behind a bond wire of 1 nH and 0.3 ohm on vdd and on vddb; every bench places the amplifier in it |
 
 The loads are where the design departs most from a textbook LNA. IIP3 is set at the output, so it follows the gain ahead of o2, and an all-rsil load (+3100 ppm/K, 14 percent process spread) made the gain, and with it IIP3, swing by 7 dB over the corners. R_L2 is rppd, which hardly moves with temperature, and R_P is half rsil and half rppd, so its rise with temperature roughly offsets the fall of gm at constant overdrive instead of overshooting it. The notes in `doc/notes/` keep each design failure met on the way, with its cause and fix.
 
-The five schematics are typed out by `xschem/generate_rf_cells.py` and `xschem/generate_bias_cells.py` from their size tables, so sizes are changed there. Every device carries a short text with the reason for its size, and the wire loads in the schematics are estimates.
+Five of the schematics are still typed out by `xschem/generate_rf_cells.py` and `xschem/generate_bias_cells.py` from their size tables, so sizes are changed there, and they are to be redrawn with wires (open in `signoff/pending`). lna_decap is drawn by hand. Every device carries a short text with the reason for its size, and the wire loads in the schematics are estimates.
+
+## Supply and package
+
+Every bench feeds the amplifier from a board supply through `spice/package.spice`: a bond wire of 1 nH in series with 0.3 ohm on each of the two supply pins. The ground is taken as ideal, standing for several down-bonds and an exposed paddle. The buffer has its own supply pin, vddb, so its drain current does not flow through the core's bond wire, and each pin holds an lna_decap on the die. R_D damps the resonance of the bond wire with the 49 pF. It sits near 2 ohm, where K peaks, and a larger R_D costs S21 because the RF return current flows through it. With one supply pin and no decoupling the amplifier oscillates (K = -1.67 at tt, `doc/runs/package_no_decoupling.txt`). The package costs about 0.2 dB of S21 against an ideal supply.
 
 ## Ports of lna_top
 
@@ -74,20 +84,24 @@ The five schematics are typed out by `xschem/generate_rf_cells.py` and `xschem/g
 | rfout | out | AC, 0 V DC | 50 ohm output, AC coupled |
 | iref | in | 20 uA into the pin, which sits near 0.41 V | reference current; 0 A powers the amplifier down |
 | t0, t1, t2 | in | 0 or VDD | trim code, t2 the MSB; I_T = I_REF (0.70 + 0.0857 code) |
-| vdd, vss | supply | 1.08 to 1.32 V | |
+| vdd | supply | 1.08 to 1.32 V | core: stage 1 tank, stage 2 load, bias |
+| vddb | supply | the same supply as vdd, on its own bond wire | buffer drain and gate feed |
+| vss | ground | | |
 
 ## Trim
 
-The code is chosen on the die that is then measured. The command benches (`benches/rfbench.py`) first run the search of `lna/search.py` at 27 C and 1.2 V: for each code the bench's reference current is swept by 30 percent around 20 uA, which moves V_A and M1's gate, and a polynomial fit of M1's current against V_A gives c1, c3 and gm/I_D. The code whose gm/I_D is nearest the frozen target (the typical die at code 4) is taken, the lower one on a tie, and the bench prints it with its residual and a flag at either end of the range. We select by gm/I_D because it falls steadily with overdrive, while the predicted stage 1 IIP3 (from c1, c3 and the measured match gain from the input to M1's gate) has a peak in moderate inversion; it is printed as a check. The measurement then repeats the search's operating point for the chosen code and stops unless V_A and M1's current agree to 0.1 mV and 0.1 percent, and only then moves to the corner's own supply and temperature.
+The code is chosen on the die that is then measured. The command benches (`benches/rfbench.py`) first run the search of `lna/search.py` at 27 C and 1.2 V. For each code it takes the amplifier's gain from the 50 ohm source to the 50 ohm load at 2.44 GHz, and it also sweeps the bench's reference current by 30 percent around 20 uA, which moves V_A and M1's gate, so that a polynomial fit of M1's current against V_A gives c1, c3 and gm/I_D. The code whose gain is nearest the frozen target (15.24 dB, the typical die at code 4, from `make trim-target`) is taken, the lower one on a tie, among the codes up to the gain's peak. The bench prints it with its residual in dB and a flag at either end of the range.
+
+We trim by gain because IIP3 is set at the output. At one corner, IIP3 plus gain changes little from die to die (0.7 dB over the ff_hot_wcs samples), so a die with more gain has less IIP3, and the gain moves with the load resistors and with the copies of the bias in stage 2 and the follower, which M1's gm/I_D never sees (`doc/notes/rf-iip3-mismatch-hot-wcs.md`). The replica loop still holds M1's overdrive over supply and temperature with the code held. Codes past the gain's peak are left out because there o2 runs out of room and the gain falls back. M1's gm/I_D and the predicted stage 1 IIP3 (from c1, c3 and the measured match gain) are printed as checks. At ss_hot_bcs the target is out of reach, so that corner takes code 7 and is flagged. The measurement then repeats the search's operating point for the chosen code and stops unless V_A and M1's current agree to 0.1 mV and 0.1 percent, and only then moves to the corner's own supply and temperature.
 
 ## Files
 
 | folder | holds |
 |---|---|
 | xschem/ | leaf schematics and their generators |
-| spice/ | lna_core, lna_top, coil |
-| benches/ | ngspice decks (power, startup, loop) and the command benches |
-| lna/ | measurement code: readers, two-tone IIP3, Taylor coefficients, trim choice and search, S-parameters, noise figure |
+| spice/ | lna_core, lna_top, coil, package |
+| benches/ | ngspice decks (power, startup), the command benches (sparam, noise, tran, twotone, vod, loop, and code_sweep outside CI), the loop bench's open core, the configurations and patches of the recorded runs |
+| lna/ | measurement code: readers, two-tone IIP3, Taylor coefficients, trim choice and search, S-parameters, noise figure, loop gain by double injection |
 | tests/ | pytest tests and the inputs they read (tests/cases) |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| signoff/ | the configuration, the locked limits (the amplifier's and the drawn core's) and the pending list |
+| doc/ | design review table, design notes and recorded runs |
