@@ -102,9 +102,9 @@ unless another run is named. Run R3, on commit 30a9cb2, had no package and trimm
      - serious
      - M4 is 104 fingers at L = 0.13 um and M5 104 fingers at L = 0.26 um (about 12 mA at tt),
        which leaves the sink close to 0.4 V at ss_cold.
-     - ``make follower-room``, recorded in ``doc/runs/follower_room.txt`` on commit 1c1b093: at
-       ss_cold the lower IM3 product rose from -76.35 to -58.15 dBm between -36 and -30 dBm per
-       tone, 3.03 dB per dB.
+     - ``make follower-room``, recorded in ``doc/runs/follower_room.txt`` on commit bda6c13 with
+       the package: at ss_cold (code 2) the lower IM3 product rose from -79.08 to -61.03 dBm
+       between -36 and -30 dBm per tone, 3.01 dB per dB.
    * - FFT
      - One sample too many puts 2.43 GHz 0.024 bin off and reads IIP3 5 dB low.
      - minor
