@@ -16,39 +16,29 @@ class TrimChoice:
     at_end: bool
 
 
-def _checked(figures, target):
+def choose_code(figures, target, last=CODES - 1):
+    """Code up to `last` whose figure is nearest the target, the lower code on a tie."""
     figures = np.asarray(figures, dtype=float)
     if figures.shape != (CODES,):
         raise MeasurementError(f"expected {CODES} figures, got shape {figures.shape}")
     if not (np.all(np.isfinite(figures)) and np.isfinite(target)):
         raise MeasurementError("figure or target is NaN or inf")
-    return figures
 
-
-def _nearest(figures, target):
     # Distances equal but for rounding count as a tie, so that a target
     # halfway between two codes always lands on the lower one.
-    distance = np.abs(figures - target)
+    distance = np.abs(figures[:last + 1] - target)
     tolerance = 1e-9 * max(np.max(np.abs(figures)), abs(target))
-    return int(np.flatnonzero(distance <= distance.min() + tolerance)[0])
+    code = int(np.flatnonzero(distance <= distance.min() + tolerance)[0])
 
-
-def choose_code(figures, target):
-    """Code whose figure is nearest the target, the lower code on a tie."""
-    figures = _checked(figures, target)
-    code = _nearest(figures, target)
     return TrimChoice(code=code, residual=float(figures[code] - target),
-                      at_end=code in (0, CODES - 1))
+                      at_end=code in (0, last, CODES - 1))
 
 
 def choose_gain_code(gains, target):
     """Code whose gain is nearest the target among the codes up to the gain's peak,
     the lower code on a tie."""
-    gains = _checked(gains, target)
-
     # Past its peak the gain falls again because M3 runs out of room at o2, so a code
     # there can read near the target while its IIP3 collapses. Those codes are never used.
-    top = int(np.argmax(gains))
-    code = _nearest(gains[:top + 1], target)
-    return TrimChoice(code=code, residual=float(gains[code] - target),
-                      at_end=code in (0, top, CODES - 1))
+    gains = np.asarray(gains, dtype=float)
+    peak = int(np.argmax(gains)) if gains.size else 0
+    return choose_code(gains, target, last=peak)

@@ -109,3 +109,8 @@ def test_gain_code_bad_input_fails():
         choose_gain_code(GAIN_RISING[:2] + [np.inf] + GAIN_RISING[3:], 15.0)
     with pytest.raises(MeasurementError):
         choose_gain_code(GAIN_RISING, np.nan)
+
+
+def test_gain_code_empty_input_fails():
+    with pytest.raises(MeasurementError):
+        choose_gain_code([], 15.0)
