@@ -38,7 +38,7 @@ Only the sign-off command's last line counts: **only SIGNOFF PASS is signed off*
 | M1 overdrive at -40 and 85 C against 27 C (own row) | within 3 % | 1.41 % | ss_hot_bcs | 0.77 % | R4 |
 | model IIP3 against the transistors | within 2 dB | not built | | | |
 
-Run R4 is `signoff run signoff/lna.toml` on commit 0c05a39, on the schematic with estimated wire loads and the package, at the seven locked corners, with 20 mismatch samples at tt and at ff_hot_wcs. The CI run of commit e63b60b (`.ci/run` in a clean clone with an empty HOME, 5 minutes 12 seconds on 8 cores, 104 tests passed) gave every figure of R4 unchanged. The verdict was SIGNOFF OPEN: every binding row is met on the schematic, and the model row, which has no bench yet, is open in `signoff/pending` with the other parts not built yet. The trim picked codes 4, 2, 2, 7, 6, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs, the same in every bench, codes 3 to 5 over the tt samples and 1 to 3 over the ff_hot_wcs samples. Every command-bench run found its die equal to the search's (V_A and M1's current differed by 0). The bias loop's balance error V_A - V_R stayed below 0.12 mV at codes 0, 7 and the trimmed code at every corner.
+Run R4 is `signoff run signoff/lna.toml` on commit 0c05a39, on the schematic with estimated wire loads and the package, at the seven locked corners, with 20 mismatch samples at tt and at ff_hot_wcs. The CI run of commit e8f714f (`.ci/run` in a clean clone with an empty HOME, 5 minutes 20 seconds on 8 cores, 105 tests passed) gave every figure of R4 unchanged. The verdict was SIGNOFF OPEN: every binding row is met on the schematic, and the model row, which has no bench yet, is open in `signoff/pending` with the other parts not built yet. The trim picked codes 4, 2, 2, 7, 6, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs, the same in every bench, codes 3 to 5 over the tt samples and 1 to 3 over the ff_hot_wcs samples. Every command-bench run found its die equal to the search's (V_A and M1's current differed by 0). The bias loop's balance error V_A - V_R stayed below 0.12 mV at codes 0, 7 and the trimmed code at every corner.
 
 Runs outside CI, each recorded in `doc/runs/` with its command and commit: the crossings of the specification's ranges (`make crossings`, every binding row met at ss_cold, ss_cold_bcs, ss_hot_bcs, ss_hot_hv, ff_hot_bcs and ff_hot_wcs), IIP3 and gain at every code and corner (`make code-sweep`), S21 over 20 mismatch samples at ss_hot_bcs (`make s21-mismatch`, 11.47 dB lowest), the package without decoupling (`make package-cases`) and the follower's room at ss_cold (`make follower-room`, IM3 rising 3.01 dB per dB from -36 to -30 dBm).
 
