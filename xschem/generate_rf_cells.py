@@ -17,15 +17,12 @@ SIZES = {
     "rp_w": 4,
     "rp2": 27.5,
     "rp2_w": 10,
-    "cwire_gate": "20f",
-    "cwire_d1": "30f",
     "cc2": 3e-12,
     "rb2": 10000,
     "rb2_w": 1,
     "m3_ng": 24,
     "rl2": 58,
     "rl2_w": 10,
-    "cwire_o2": "20f",
     "cc3": 4e-12,
     "rb4": 10000,
     "rb4_w": 1,
@@ -91,6 +88,15 @@ def cmim_side(farad):
     return f"{(farad / 1.5e-15) ** 0.5:.2f}u"
 
 
+def cmim_units(farad, largest=30.0):
+    # Magic's cap_cmim generator clamps a side at 30 um, so larger capacitors are
+    # drawn as the fewest equal square units
+    units = 1
+    while (farad / units / 1.5e-15) ** 0.5 > largest:
+        units += 1
+    return units, cmim_side(farad / units)
+
+
 def write_cell(cell, ports, devices):
     lines = ["v {xschem version=3.4.7 file_version=1.2}",
              "G {}", "K {}", "V {}", "S {}", "E {}",
@@ -118,7 +124,10 @@ def write_cell(cell, ports, devices):
 
 def build(p):
     def cmim(name, plus, minus, key, reason):
-        side = cmim_side(p[key])
+        units, side = cmim_units(p[key])
+        if units > 1:
+            name = f"{name}[{units - 1}:0]"
+            reason = f"{reason}, {units} units"
         return capacitor(name, plus, minus, side, side, reason)
 
     def poly(name, model, plus, minus, key, reason):
@@ -145,8 +154,6 @@ def build(p):
         poly("R_P", "rsil", "d1", "dp", "rp", "rsil half of the tank load, de-Qs the tank"),
         poly("R_P2", "rppd", "dp", "vdd", "rp2",
              "rppd half: halves the load TC, holds IIP3 over temperature"),
-        wire_load("Cwire1", "gate", p["cwire_gate"]),
-        wire_load("Cwire2", "d1", p["cwire_d1"]),
     ]
 
     # stage 2
@@ -159,7 +166,6 @@ def build(p):
             p["m3_ng"], f"{p['m3_ng']} fingers: 7 mA at V_od1, low drop on R_L2"),
         poly("R_L2", "rppd", "vdd", "o2", "rl2",
              "rppd: no rise when hot, keeps o2 room at ss_hot"),
-        wire_load("Cwire1", "o2", p["cwire_o2"]),
     ]
 
     # output buffer

@@ -1,0 +1,47 @@
+# Drawing helpers shared by the leaf scripts. Every coordinate is in microns.
+
+namespace eval draw {}
+
+# rectangle on one layer
+proc draw::rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# via between two metals over a rectangle; metals are 1 to 7 (6 and 7 are TopMetal1 and 2)
+proc draw::via {from to x1 y1 x2 y2} {
+    set cuts {1 via1 2 via2 3 via3 4 via4 5 via5 6 via6}
+    for {set level $from} {$level < $to} {incr level} {
+        draw::rect [dict get $cuts $level] $x1 $y1 $x2 $y2
+    }
+}
+
+# kit device from Magic's generator, centred on (x, y)
+proc draw::device {kind name x y args} {
+    box 0um 0um 0um 0um
+    magic::gencell sg13g2::$kind $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {$x - ($x1 + $x2) / 2.0}]
+    set dy [expr {$y - ($y1 + $y2) / 2.0}]
+    move to [expr {$x1 + $dx}]um [expr {$y1 + $dy}]um
+    select clear
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# x of source/drain stripe i (0 to nf) of a generated MOS centred on x
+proc draw::stripe {x length fingers index} {
+    return [expr {$x + ($index - $fingers / 2.0) * ($length + 0.38)}]
+}
+
+# x of gate i (0 to nf - 1)
+proc draw::gate {x length fingers index} {
+    return [expr {$x + ($index + 0.5 - $fingers / 2.0) * ($length + 0.38)}]
+}
+
+# port label on metal, in the cell being drawn
+proc draw::pin {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    magic::port make
+}
