@@ -11,11 +11,32 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all deps netlists test signoff typical crossings clean
+.PHONY: all deps netlists layout test signoff typical crossings clean
 
 all: netlists
 
 netlists: $(CELLS:%=$(NETLIST_DIR)/%.spice)
+
+# layout: every leaf's GDS and the core's, under build/gds
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS_DIR := build/gds
+LAYOUT_SOURCES := $(wildcard layout/*.tcl) layout/extblock.py
+
+layout: $(GDS_DIR)/lna_core.gds
+
+$(GDS_DIR)/lna_core.gds: $(LAYOUT_SOURCES)
+	@mkdir -p $(GDS_DIR)
+	cd $(GDS_DIR) && LAYOUT_DIR=$(CURDIR)/layout $(MAGIC) $(CURDIR)/layout/lna_core.tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(GDS_DIR)/*.gds
+
+# one leaf alone while drawing: make leaf CELL=lna_bias
+leaf:
+	@mkdir -p $(GDS_DIR)
+	cd $(GDS_DIR) && LAYOUT_DIR=$(CURDIR)/layout LAYOUT_CELLS=$(CELL) $(MAGIC) $(CURDIR)/layout/lna_core.tcl \
+	    > magic-$(CELL).log 2>&1 || { tail -20 magic-$(CELL).log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(GDS_DIR)/$(CELL).gds
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

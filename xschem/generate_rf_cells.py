@@ -158,7 +158,7 @@ def build(p):
 
     # stage 2
     stage2 = [
-        cmim("C_C2", "d1", "gate", "cc2",
+        cmim("C_C2", "gate", "d1", "cc2",
              f"{p['cc2']*1e12:g} pF: coupling, large against Cgs3"),
         poly("R_B2", "rppd", "vg2", "gate", "rb2",
              f"{p['rb2']/1e3:g} kohm: gate feed, light load on the tank"),
