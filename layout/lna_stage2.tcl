@@ -61,6 +61,16 @@ proc draw_lna_stage2 {} {
     draw::device rppd R_B2 -14 10 w 1 l 38.42 bar 0
     draw::rect metal2 -14.43 29.26 -7.5 29.64
 
+    # resistor guard rings to vss
+    draw::rect metal1 25.5 3.5 27.2 4.5
+    draw::via 1 3 26.4 3.6 27.1 4.4
+    draw::rect metal3 26.4 -5.0 27.2 4.5
+    draw::rect metal3 7.5 -5.0 27.2 -4.0
+    draw::rect metal1 -14.5 -11.5 -13.5 -10.15
+    draw::via 1 3 -14.4 -11.4 -13.6 -10.6
+    draw::rect metal3 -14.5 -11.5 -7.5 -10.5
+    draw::rect metal3 -8.5 -11.5 -6.5 -4.0
+
     # ports
     draw::pin d1 metal5 -13.0 12.0 -11.0 14.0
     draw::pin vg2 metal2 -14.43 -9.635 -13.57 -9.265
