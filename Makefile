@@ -15,7 +15,9 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 
 all: netlists
 
-netlists: $(CELLS:%=$(NETLIST_DIR)/%.spice)
+CORE_LEAVES := lna_stage1 lna_stage2 lna_bias lna_startup lna_decap
+
+netlists: $(CELLS:%=$(NETLIST_DIR)/%.spice) $(NETLIST_DIR)/lna_core.spice
 
 # layout: every leaf's GDS and the core's, under build/gds
 PYTHON_EXE ?= python3
@@ -37,6 +39,10 @@ leaf:
 	cd $(GDS_DIR) && LAYOUT_DIR=$(CURDIR)/layout LAYOUT_CELLS=$(CELL) $(MAGIC) $(CURDIR)/layout/lna_core.tcl \
 	    > magic-$(CELL).log 2>&1 || { tail -20 magic-$(CELL).log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $(GDS_DIR)/$(CELL).gds
+
+# the core's schematic netlist for LVS: the leaves and the level above
+$(NETLIST_DIR)/lna_core.spice: $(CORE_LEAVES:%=$(NETLIST_DIR)/%.spice) spice/lna_core.spice
+	cat $^ > $@
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -17,11 +17,13 @@ from lna.errors import MeasurementError  # noqa: E402
 from lna.ngspice import read_wrdata, values_from_log  # noqa: E402
 from lna.noise import worst_noise_figure  # noqa: E402
 from lna.sparam import network_from_drives, sparameter_figures, worst_stability  # noqa: E402
+from lna.taylor import taylor_coefficients  # noqa: E402
 from lna.twotone import tone_gain_db, two_tone_iip3  # noqa: E402
 
 SETTLE = 20e-9
 RECORD = 100e-9
-M1 = f"@n.{search.TOP}.xcore.xstage1.xm1.nsg13_lv_nmos"
+VOD_SPAN = 0.05
+VOD_STEPS = 10
 
 # loop opened between ota and pg, injection of 1 V or 1 A
 OPEN_CORE = ROOT / "benches/lna_core_open.spice"
@@ -201,20 +203,32 @@ def code_sweep(where, choice):
 
 
 def vod(where, choice):
-    """M1's overdrive at -40, 27 and 85 C at the corner's supply, with the code held."""
+    """M1's overdrive, 2 I_D / g_m, at -40, 27 and 85 C at the corner's supply, code held.
+
+    g_m is the slope of M1's current against va over a narrow sweep of I_REF, so no
+    device inside the extracted stage is probed."""
     temperatures = {"cold": -40, "room": 27, "hot": 85}
+    low, high = search.IREF * (1 - VOD_SPAN), search.IREF * (1 + VOD_SPAN)
     control = ""
     for name, temperature in temperatures.items():
         control += (f"alterparam vsup={where['vdd']}\nreset\noption temp={temperature}\nop\n"
-                    f"let vod_{name} = v({search.GATE_NODE}) - v({search.SOURCE_NODE}) - {M1}[vth]\n"
-                    f"print vod_{name}\n")
+                    f"let vod_va_{name} = v({search.VA_NODE})\n"
+                    f"let vod_id_{name} = {search.M1_CURRENT}\n"
+                    f"print vod_va_{name} vod_id_{name}\n"
+                    f"dc Iref {low:.4g} {high:.4g} {(high - low) / VOD_STEPS:.4g}\n"
+                    f"wrdata vod_{name}.txt v({search.VA_NODE}) {search.M1_CURRENT}\n")
     log = run_deck(where["dir"], "vod", measurement_deck(where, choice.code, control))
     check_same_die(where, log, choice)
-    values = values_from_log(log, [f"vod_{name}" for name in temperatures])
-    room = values["vod_room"]
+    printed = values_from_log(log, [f"vod_{kind}_{name}" for name in temperatures
+                                    for kind in ("va", "id")])
+    overdrive = {}
     for name in temperatures:
-        print(f"vod_{name}_mv = {values[f'vod_{name}'] * 1e3:.3f}")
-    drift = max(abs(values[f"vod_{name}"] / room - 1) for name in ("cold", "hot"))
+        _, (va, current) = read_wrdata(where["dir"] / f"vod_{name}.txt", 2)
+        order = np.argsort(va)
+        fit = taylor_coefficients(va[order], current[order], printed[f"vod_va_{name}"], degree=3)
+        overdrive[name] = 2 * printed[f"vod_id_{name}"] / fit.c1
+        print(f"vod_{name}_mv = {overdrive[name] * 1e3:.3f}")
+    drift = max(abs(overdrive[name] / overdrive["room"] - 1) for name in ("cold", "hot"))
     print(f"vod_drift_pct = {drift * 100:.3f}")
 
 

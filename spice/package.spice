@@ -6,3 +6,13 @@ Lbond_vddb vddb bond_vddb 1n
 Rbond_vddb bond_vddb pin_vddb 0.3
 xtop rfin rfout iref t0 t1 t2 pin_vdd pin_vddb vss lna_top
 .ends package
+
+* the core alone with its coils, behind the same bond wire, for the core's own benches
+.subckt package_core rfin iref t0 t1 t2 vdd vss
+Lbond_vdd vdd bond_vdd 1n
+Rbond_vdd bond_vdd pin_vdd 0.3
+xlg rfin g1 coil l={lg_value}
+xls s1 vss coil l={ls_value}
+xld d1 pin_vdd coil l={ld_value}
+xcore g1 s1 d1 o2 vbn iref t0 t1 t2 pin_vdd vss lna_core
+.ends package_core

@@ -1,0 +1,27 @@
+LNA core start-up from a supply ramp, code 4, with its coils and the package
+.include spice/coil.spice
+.include spice/lna_core.spice
+.include spice/package.spice
+.options method=gear reltol=1e-4
+
+* board supply and reference ramp together from 0 in 10 us
+Vsupply board 0 pwl(0 0 10u {vdd})
+Vbench bench 0 pwl(0 0 10u {vdd})
+Iref bench iref pwl(0 0 10u 20u)
+Rref bench iref 100meg
+
+* code 4
+Rtrim0 t0 0 1k
+Rtrim1 t1 0 1k
+Rtrim2 t2 bench 1k
+
+Rsource rfin 0 50
+xpkg rfin iref t0 t1 t2 board 0 package_core
+
+.control
+tran 20n 20u 0 20n uic
+meas tran i1 find i(l.xpkg.xls.l1) at=20u
+let i1_ma = i1 * 1000
+print i1_ma
+.endc
+.end
