@@ -276,7 +276,8 @@ proc draw_lna_bias {} {
     draw::via 2 3 [expr {$width - 2.5}] [expr {$yp - 3.6}] $width [expr {$yp - 0.6}]
     draw::via 2 3 [expr {$width - 2.5}] 0 $width $rail
 
-    # channel bars above the loop PMOS and the drops from the replica band
+    # channel bars above the loop PMOS and the drops from the replica band; the va and nb
+    # drops carry the full replica current, so they are 0.6 um wide
     set drops [dict create va $x_va nb $x_nb vg2 $x_vg2 vbn $x_vbn]
     foreach net {va nb vg2 vbn} {
         set y [dict get $channel $net]
@@ -292,11 +293,12 @@ proc draw_lna_bias {} {
         set y [dict get $channel $net]
         set top [expr {$yr - 0.35}]
         if {$net in {va vg2}} { set top $height }
-        draw::rect metal2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] $top
-        lna_bias::via 2 3 $x $y 0.3 0.6
+        set half [expr {$net in {va nb} ? 0.3 : 0.15}]
+        draw::rect metal2 [expr {$x - $half}] [expr {$y - 0.3}] [expr {$x + $half}] $top
+        lna_bias::via 2 3 $x $y [expr {2 * $half}] 0.6
     }
-    lna_bias::via 2 3 $x_va [expr {$yr - 0.7}] 0.3 0.7
-    lna_bias::via 2 3 $x_nb [expr {$yr - 1.775}] 0.3 0.85
+    lna_bias::via 2 3 $x_va [expr {$yr - 0.7}] 0.6 0.7
+    lna_bias::via 2 3 $x_nb [expr {$yr - 1.775}] 0.6 0.85
     lna_bias::via 2 3 $x_vg2 [expr {$yr - 1.275}] 0.3 1.85
     lna_bias::via 2 3 $x_vbn [expr {$yr - 1.275}] 0.3 1.85
 
@@ -531,7 +533,7 @@ proc draw_lna_bias {} {
     }
 
     # ports
-    draw::pin va metal2 [expr {$x_va - 0.15}] [expr {$height - 0.5}] [expr {$x_va + 0.15}] $height
+    draw::pin va metal2 [expr {$x_va - 0.3}] [expr {$height - 0.5}] [expr {$x_va + 0.3}] $height
     draw::pin vg2 metal2 [expr {$x_vg2 - 0.15}] [expr {$height - 0.5}] [expr {$x_vg2 + 0.15}] $height
     draw::pin vbn metal3 [expr {$width - 1.0}] [expr {[dict get $channel vbn] - 0.3}] $width [expr {[dict get $channel vbn] + 0.3}]
     draw::pin pg metal3 0 [expr {$yp - 6.1}] 1.0 [expr {$yp - 5.5}]
