@@ -98,10 +98,10 @@ finger-split: netlists
 	  for netlists in build/netlist build/split; do \
 	    echo; echo "== twotone at tt, leaves from $$netlists"; \
 	    start=$$(date +%s); \
-	    signoff sim signoff/lna.toml twotone --corner tt --schematic -D netlists=$$netlists \
+	    signoff sim signoff/lna.toml twotone --corner tt --samples 0 --schematic -D netlists=$$netlists \
 	      --out build/finger-split/$$(basename $$netlists) 2>&1 | grep -v '^Not a sign-off' || true; \
 	    echo "wall time $$(( $$(date +%s) - start )) s"; \
-	    grep -c 'sg13_lv_[np]mos' $$netlists/lna_*.spice | sed 's/^/MOS lines: /'; \
+	    cat $(CORE_LEAVES:%=$$netlists/%.spice) | grep -c "sg13_lv_[np]mos" | sed 's/^/MOS lines: /'; \
 	  done; } > $(RUNS)/finger_split_twotone.txt
 	@cat $(RUNS)/finger_split_twotone.txt
 

@@ -39,9 +39,33 @@ proc draw::gate {x length fingers index} {
     return [expr {$x + ($index + 0.5 - $fingers / 2.0) * ($length + 0.38)}]
 }
 
-# port label on metal, in the cell being drawn
+# port label on metal, in the cell being drawn; the core's straps look pins up by cell
 proc draw::pin {name layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name FreeSans 0.2um 0 0 0 c $layer
     magic::port make
+    if {[info exists ::drawing]} {
+        dict set ::pins $::drawing $name [list $layer $x1 $y1 $x2 $y2]
+    }
+}
+
+# leaf cell placed with its own origin at (x, y) in the cell being drawn
+proc draw::place {cell name x y} {
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    load $::drawing
+    box [expr {$x + $x1}]um [expr {$y + $y1}]um [expr {$x + $x1}]um [expr {$y + $y1}]um
+    getcell $cell
+    identify $name
+    dict set ::placed $cell [list $x $y]
+    select clear
+    return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
+# a leaf's pin rectangle in the core's coordinates
+proc draw::pin_at {cell name} {
+    lassign [dict get $::pins $cell $name] layer x1 y1 x2 y2
+    lassign [dict get $::placed $cell] x y
+    return [list $layer [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
 }

@@ -12,11 +12,23 @@ if {[info exists env(LAYOUT_CELLS)]} {
 }
 
 # leaves
+set pins [dict create]
+set placed [dict create]
 foreach cell $leaves {
     source [file join $layout_dir $cell.tcl]
+    set drawing $cell
     load $cell -force
     draw_$cell
     gds write $cell.gds
+}
+
+# core, once every leaf is drawn
+if {![info exists env(LAYOUT_CELLS)]} {
+    source [file join $layout_dir lna_core_straps.tcl]
+    set drawing lna_core
+    load lna_core -force
+    draw_lna_core
+    gds write lna_core.gds
 }
 
 quit -noprompt
