@@ -29,9 +29,15 @@ layout: $(GDS_DIR)/lna_core.gds
 
 $(GDS_DIR)/lna_core.gds: $(LAYOUT_SOURCES)
 	@mkdir -p $(GDS_DIR)
-	cd $(GDS_DIR) && LAYOUT_DIR=$(CURDIR)/layout $(MAGIC) $(CURDIR)/layout/lna_core.tcl > magic.log 2>&1 \
-	    || { tail -20 magic.log; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $(GDS_DIR)/*.gds
+	rm -f $(GDS_DIR)/*.gds
+	cd $(GDS_DIR) && LAYOUT_DIR=$(CURDIR)/layout LAYOUT_STEP=leaves $(MAGIC) $(CURDIR)/layout/lna_core.tcl \
+	    > magic-leaves.log 2>&1 || { tail -20 magic-leaves.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(CORE_LEAVES:%=$(GDS_DIR)/%.gds)
+	cd $(GDS_DIR) && LAYOUT_DIR=$(CURDIR)/layout LAYOUT_STEP=core $(MAGIC) $(CURDIR)/layout/lna_core.tcl \
+	    > magic-core.log 2>&1 || { tail -20 magic-core.log; exit 1; }
+	@if grep -q "Error" $(GDS_DIR)/magic-leaves.log $(GDS_DIR)/magic-core.log; then \
+	    grep -h -A3 "Error" $(GDS_DIR)/magic-*.log; exit 1; fi
+	$(PYTHON_EXE) layout/extblock.py $@
 
 # Magic's extraction of each drawn leaf (signoff extract), fingers merged into one device
 # each, which is the netlist the benches simulate
@@ -47,13 +53,10 @@ extracted: layout netlists
 # one leaf alone while drawing: make leaf CELL=lna_bias
 leaf:
 	@mkdir -p $(GDS_DIR)
-	cd $(GDS_DIR) && LAYOUT_DIR=$(CURDIR)/layout LAYOUT_CELLS=$(CELL) $(MAGIC) $(CURDIR)/layout/lna_core.tcl \
-	    > magic-$(CELL).log 2>&1 || { tail -20 magic-$(CELL).log; exit 1; }
+	cd $(GDS_DIR) && LAYOUT_DIR=$(CURDIR)/layout LAYOUT_STEP=leaves LAYOUT_CELLS=$(CELL) \
+	    $(MAGIC) $(CURDIR)/layout/lna_core.tcl > magic-$(CELL).log 2>&1 \
+	    || { tail -20 magic-$(CELL).log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $(GDS_DIR)/$(CELL).gds
-
-# the core's schematic netlist for LVS: the leaves and the level above
-$(NETLIST_DIR)/lna_core.spice: $(CORE_LEAVES:%=$(NETLIST_DIR)/%.spice) spice/lna_core.spice
-	cat $^ > $@
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -1,4 +1,7 @@
-"""Add the EXTBlock layer that Magic leaves out of its GDS around every rppd body."""
+"""Add the EXTBlock layer that Magic leaves out of its GDS around poly resistor bodies.
+
+Magic never writes it for rppd, and writes it for rsil only when the rsil's own cell is
+the one written, not when the cell sits lower in a hierarchy (the core)."""
 import sys
 
 import klayout.db as db
@@ -15,7 +18,7 @@ def add_extblock(path):
     block = layout.layer(*EXTBLOCK)
     added = 0
     for cell in layout.each_cell():
-        if not cell.name.startswith(("rppd", "rhigh")):
+        if not cell.name.startswith(("rppd", "rhigh", "rsil")):
             continue
         if not cell.shapes(block).is_empty():
             continue
