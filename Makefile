@@ -80,7 +80,7 @@ clean:
 	rm -rf build
 
 # frozen trim target from the typical die; copy the value into lna/search.py
-trim-target: netlists
+trim-target: extracted
 	$(PYTHON) benches/trim_target.py
 
 # Recorded runs outside CI. Each writes what signoff sim printed, failures too, into

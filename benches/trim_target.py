@@ -24,7 +24,10 @@ def main():
     workdir = ROOT / "build" / "trim_target"
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "header.spice").write_text(kit.header())
-    netlist = "".join((ROOT / "build/netlist" / f"{cell}.spice").read_text()
+    # the drawn leaves as the benches see them, extracted with fingers merged
+    netlist = "".join(((ROOT / "build/merged" / f"{cell}.spice")
+                       if (ROOT / "build/merged" / f"{cell}.spice").exists()
+                       else (ROOT / "build/netlist" / f"{cell}.spice")).read_text()
                       for cell in kit.CELLS)
     (workdir / "cells.spice").write_text(netlist)
     (workdir / ".spiceinit").write_text(kit.spiceinit())
