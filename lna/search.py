@@ -28,7 +28,7 @@ M1_CURRENT = f"i(l.{TOP}.xls.l1)"
 # The amplifier's gain at 2.44 GHz on the typical die at code 4, 27 C and 1.2 V (dB),
 # printed by `make trim-target` and frozen here. Code 4 is the centre, so that the typical
 # die sits on no tie.
-TARGET_GAIN_DB = 15.2399
+TARGET_GAIN_DB = 15.5779
 
 CONTROL_SETUP = "set numdgt=10\n"
 
