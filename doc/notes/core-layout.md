@@ -1,0 +1,20 @@
+# Drawing the core
+
+The core is drawn by layout/lna_core.tcl in two Magic runs. The first draws each leaf (lna_stage1, lna_stage2, lna_bias, lna_startup, lna_decap) from the kit's device generators with wires placed by the leaf's own script, and writes one GDS a leaf. layout/extblock.py then adds the EXTBlock layer around the poly resistors. The second run reads the leaves back from their GDS with `gds readonly true`, places them, draws the straps, the two Metal5 supply buses and the core's ports, and writes build/gds/lna_core.gds. Each leaf is listed with its layout in signoff/lna.toml and is simulated from Magic's extraction with the fingers of each transistor merged into one device (layout/merge_fingers.py, `make extracted`), which keeps all of Magic's wiring capacitance.
+
+## Failures met while drawing, and their fixes
+
+| failure | cause | fix |
+|---|---|---|
+| M1.b at every gate row | the MOS generator leaves 0.08 um notches between neighbouring gate pads on Metal1 | a Metal1 bar over each gate row, or a grown pad where a gate is used alone |
+| M1.e next to the gate bar | a wide Metal1 piece added to a guard ring right beside a gate bar | rings are tied at their corners, clear of the gate bars |
+| TV1.d on a via stack | TopMetal1 must enclose TopVia1 by 0.42 um | TopMetal1 drawn 0.5 um beyond each via5 stack |
+| rppd not a device in LVS | Magic writes no EXTBlock for rppd | extblock.py adds GatPoly's box grown by 0.18 um |
+| EXTB.c on every rsil | the rsil generator's own guard ring sits within 0.31 um of its EXTBlock | rsil is drawn with `guard 0` and a substrate tie beside it |
+| M2.d and M1.d on the start-up's long devices | the generator's contact pads on 0.3 and 0.6 um fingers are under the kit's least metal area, too close to their gate bars to grow | those devices are generated without vias and get their own grown pads |
+| rppd and rsil broken in the first core GDS | when Magic writes a leaf a second time inside the core, it leaves pSD off the rppd body and EXTBlock off the rsil | the core reads the leaves' GDS back unchanged (second Magic run) |
+| va shorted to vss in the core | the va strap's via stack reached stage 1's Metal4 vss rail under its vg1 pin | the strap meets vg1 on Metal3 below stage 1 and changes layer outside it |
+
+## V_od without a device probe
+
+Magic renumbers the devices of an extracted leaf, so the vod bench can no longer read M1's threshold. It now takes V_od as 2 I_D / g_m, with g_m from M1's current against va over a sweep of I_REF of plus and minus 5 percent at each temperature. This figure carries the temperature dependence of the mobility and of velocity saturation, which V_GS minus V_th does not. On the schematic at tt it moved from 270 mV at -40 C to 318 mV at 85 C (8.4 percent), where V_GS minus V_th moved 0.77 percent (`signoff sim signoff/lna.toml vod --corner tt` on commit efc84bb). The own row keeps its 3 percent bound and stands open in signoff/pending with its figure.
