@@ -66,14 +66,15 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch
 	$(XSCHEM) -o $(NETLIST_DIR) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; rm -f $@; exit 1; }
 
-test: deps netlists
+test: deps netlists layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: extracted
 	signoff run signoff/lna.toml
+	signoff run signoff/lna_core.toml
 
 # every bench once at the typical corner
-typical: deps netlists
+typical: deps extracted
 	@for bench in $(BENCHES); do signoff sim signoff/lna.toml $$bench --corner tt || exit 1; done
 
 clean:

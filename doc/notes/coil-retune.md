@@ -10,4 +10,4 @@ We re-tuned Lg and Ld once, at tt, code 4, 27 C and 1.2 V, on the extracted leav
 | Ls | 0.6 nH | 0.6 nH |
 | Ld | 2 nH | 1.95 nH |
 
-With the frozen values S21 peaks at 2.440 GHz (15.60 dB) and S11 is lowest at 2.450 GHz (-29 dB). The sweep is doc/runs/coil_retune.txt (`make coil-retune`). The values live once, in spice/coil.spice, and lna_top and the core's own bench take them from there. The trim target was frozen again afterwards (`make trim-target`: 15.5779 dB at code 4 on the typical die).
+With the frozen values S21 peaks at 2.430 GHz (15.58 dB) and S11 is lowest at 2.440 GHz (-29 dB). The sweep is doc/runs/coil_retune.txt (`make coil-retune`). The values live once, in spice/coil.spice, and lna_top and the core's own bench take them from there. The trim target was frozen again afterwards (`make trim-target`: 15.5779 dB at code 4 on the typical die).
