@@ -9,7 +9,11 @@ import math
 import sys
 import time
 
-import klayout.db as db
+try:
+    import klayout.db as db
+except ImportError:
+    print("rules.py: this Python has no klayout module (use $PYTHON_EXE)", file=sys.stderr)
+    sys.exit(2)
 
 # GDS layer and datatype of each drawing, as in the kit's layers_def.drc
 LAYERS = {
@@ -90,9 +94,6 @@ def circle(radius):
 
 
 def grow(region, reach_um, dbu):
-    if reach_um <= 0:
-        return region.dup()
-
     # We grow a region as itself plus a stadium round each of its edges. KLayout's Minkowski
     # sum of a whole ring with a small circle gives the same area but ran 40 times slower.
     pen = circle(reach_um / dbu).to_itype(1.0)
@@ -100,34 +101,35 @@ def grow(region, reach_um, dbu):
     return (region + strokes).merged()
 
 
-def worst_distance(n_active, ties, dbu):
-    # Growing by a and then by b equals growing by a + b, so every step grows the ties reached
-    # so far by the rest only. Grown rings soon merge into a few plain shapes, which is what
-    # keeps the long reaches cheap. An N+ area covered once stays covered, so only the areas
-    # still uncovered at the lower bound are carried on.
-    low, high = 0.0, TIE_REACH_UM
-    reached, remaining = ties, n_active
+def uncovered(n_active, ties, reach_um, dbu):
+    near = ties.interacting(n_active.sized(round(reach_um / dbu)))
+    return n_active - grow(near, reach_um, dbu)
 
-    # double the reach until every N+ area is covered
+
+def worst_distance(n_active, ties, dbu):
+    # An N+ area covered at one reach stays covered at every longer one, so only the areas
+    # still uncovered at the lower bound are carried on. The ties are grown afresh each time,
+    # because growing an already grown ring again multiplies the edges of its rounded corners.
+    low, high = 0.0, TIE_REACH_UM
+    remaining = n_active
+
+    # double until every N+ area is covered
     while True:
-        grown = grow(reached, high - low, dbu)
-        left = remaining - grown
+        left = uncovered(remaining, ties, high, dbu)
         if left.is_empty():
             break
         low, high = high, 2.0 * high
-        reached, remaining = grown, remaining.overlapping(left)
+        remaining = remaining.overlapping(left)
 
     # bisection
     while high - low > BISECTION_STEP_UM:
         middle = (low + high) / 2.0
-        near = reached.interacting(remaining.sized(round((high - low) / dbu)))
-        grown = grow(near, middle - low, dbu)
-        left = remaining - grown
+        left = uncovered(remaining, ties, middle, dbu)
         if left.is_empty():
             high = middle
         else:
             low = middle
-            reached, remaining = grown, remaining.overlapping(left)
+            remaining = remaining.overlapping(left)
     return high
 
 
@@ -146,8 +148,7 @@ def tie_reach(regions, dbu):
         lines.append(f"lu_b_violations = {n_active.count()}")
         return lines, n_active.count()
 
-    reach = round(TIE_REACH_UM / dbu)
-    far = n_active - grow(ties.interacting(n_active.sized(reach)), TIE_REACH_UM, dbu)
+    far = uncovered(n_active, ties, TIE_REACH_UM, dbu)
     violations = n_active.overlapping(far).count()
 
     worst = worst_distance(n_active, ties, dbu)

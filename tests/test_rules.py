@@ -139,6 +139,15 @@ def test_missing_file(tmp_path):
     assert "absent.gds" in result.stderr
 
 
+def test_not_a_layout(tmp_path):
+    path = tmp_path / "text.gds"
+    path.write_text("not a layout\n")
+    result, figures = run_rules(path)
+    assert result.returncode == 2
+    assert figures == {}
+    assert "cannot read" in result.stderr
+
+
 def test_missing_top_cell(tmp_path):
     result, figures = run_rules(write_gds(tmp_path / "t.gds", [("Metal1", 0, 0, 1, 1)]), top="lna_missing")
     assert result.returncode == 2
