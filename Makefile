@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all deps netlists layout extracted leaf test signoff typical crossings clean
+.PHONY: all deps netlists layout layout-png extracted leaf test signoff typical crossings clean
 
 all: netlists
 
@@ -38,6 +38,10 @@ $(GDS_DIR)/lna_core.gds: $(LAYOUT_SOURCES)
 	@if grep -q "Error" $(GDS_DIR)/magic-leaves.log $(GDS_DIR)/magic-core.log; then \
 	    grep -h -A3 "Error" $(GDS_DIR)/magic-*.log; exit 1; fi
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# picture of the core for the README, generated from the GDS by layout/plot_layout.py
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py $(GDS_DIR)/lna_core.gds lna_core doc/lna_core_layout.png
 
 # Magic's extraction of each drawn leaf (signoff extract), fingers merged into one device
 # each, which is the netlist the benches simulate

@@ -1,16 +1,4 @@
-# lna_stage1: the RF input stage. M1 (30 fingers) sits on the bottom edge with a dummy
-# finger at each end; M2 (40 fingers) stands on it, M1's drain stripes running straight up
-# into M2's source stripes through a short casc bar. C_EX and the s1 port are on the left,
-# the tank (R_P, R_P2, C_T) on the right with d1 at the right edge; C_IN's three units
-# stand above, their bottom plates the gate node and their top plates g1 at the left edge
-# (the schematic's order: with the bottom plates on g1 instead, the extracted stage gave
-# 0.01 dB more NF, so the order stays). R_F lies under the C_T stack with vg1 at the
-# bottom edge, R_B1 under C_F at the top; vdd runs along the top edge.
-#
-# Plan, in microns, origin at the bottom left corner (cell 91.0 by 81.42):
-#   y  0 .. 19   C_EX | gate riser | M1/M2 block | R_P, R_P2 | C_T0 | d1
-#   y 19 .. 50   C_IN0 | C_IN1 | vdd shield | C_T1
-#   y 50 .. 81   C_IN2 | C_F0 | C_F1 (R_B1 underneath) | vdd trunk; vdd bus on top
+# lna_stage1: cascode input stage, M1 on the bottom edge under M2, MIM units above
 
 namespace eval stage1 {}
 
@@ -47,7 +35,7 @@ proc draw_lna_stage1 {} {
     set y1 4.52
     set y2 [expr {$y1 + 6.36}]
 
-    # ---- M1 on the bottom edge, a one-finger dummy at each end, M2 above ----
+    # M1 on the bottom edge, a one-finger dummy at each end, M2 above
     # generated with the gate contacts on one end only: M1 at the bottom, M2 at the top
     draw::device sg13_lv_nmos M1 $xc $y1 w 5 l 0.13 nf 30 guard 0 topc 0 botc 1
     draw::device sg13_lv_nmos M2 $xc $y2 w 5 l 0.13 nf 40 guard 0 topc 1 botc 0
@@ -113,7 +101,7 @@ proc draw_lna_stage1 {} {
     draw::rect metal4 $rx1 0.0 85.0 0.7
     draw::rect metal4 82.0 0.0 85.0 55.0
 
-    # ---- s1: Metal3/Metal4 plate over M1, left under C_EX's bottom plate ----
+    # s1: Metal3/Metal4 plate over M1, left under C_EX's bottom plate
     set s1y1 [expr {$y1 - 2.2}]
     set s1y2 [expr {$y1 + 2.4}]
     draw::rect metal3 10.0 $s1y1 [expr {$xc + 7.9}] $s1y2
@@ -124,8 +112,8 @@ proc draw_lna_stage1 {} {
     # C_EX: top plate on the gate, bottom plate on s1 (the s1 port at the left edge)
     draw::device cap_cmim C_EX 8.765 9.965 w 16.33 l 16.33
 
-    # ---- gate riser: the strip on Metal3 to Metal5 (Metal2 too along M1), up beside C_EX
-    # on Metal5 and TopMetal1 (joined to C_EX's top plate), into C_IN's bottom plates ----
+    # gate riser: the strip on Metal3 to Metal5 (Metal2 too along M1), up beside C_EX
+    # on Metal5 and TopMetal1 (joined to C_EX's top plate), into C_IN's bottom plates
     # (Metal4 only in short via stacks along M1: a whole Metal4 strip beside s1's plate
     # would add gate-s1 capacitance)
     draw::rect metal5 18.2 [expr {$y1 - 3.27}] [expr {$xc + 7.5}] [expr {$y1 - 2.48}]
@@ -139,7 +127,7 @@ proc draw_lna_stage1 {} {
     draw::via 5 6 18.3 2.32 20.5 17.61
     draw::rect metal6 16.0 2.0 20.82 17.93
 
-    # ---- d1: Metal3/4/5 plate over M2, right over R_P to C_T ----
+    # d1: Metal3/4/5 plate over M2, right over R_P to C_T
     set d1y1 [expr {$y2 - 2.2}]
     set d1y2 [expr {$y2 + 2.2}]
     set d1x1 [expr {$xc - 9.9}]
@@ -151,14 +139,14 @@ proc draw_lna_stage1 {} {
     draw::via 5 6 58.2 [expr {$d1y1 + 0.1}] 61.8 [expr {$d1y2 - 0.1}]
     draw::rect metal6 57.78 [expr {$d1y1 - 0.22}] 67.0 [expr {$d1y2 + 0.22}]
 
-    # ---- vdd: Metal3/Metal4 over the top of the block to the C_T plates ----
+    # vdd: Metal3/Metal4 over the top of the block to the C_T plates
     set vy1 [expr {$y2 + 2.48}]
     draw::rect metal3 $rx1 $vy1 65.3 18.8
     draw::rect metal4 $rx1 $vy1 65.3 18.8
     draw::via 3 4 [expr {$rx1 + 0.1}] [expr {$vy1 + 0.1}] 65.2 18.7
     draw::via 4 5 62.72 [expr {$vy1 + 0.1}] 65.2 18.7
 
-    # ---- tank resistors: R_P (rsil) d1 below, dp above; R_P2 (rppd) dp below, vdd above ----
+    # tank resistors: R_P (rsil) d1 below, dp above; R_P2 (rppd) dp below, vdd above
     # (no guard ring: the kit's ring sits too close to the rsil EXTBlock)
     draw::device rsil R_P 47.5 9.9 w 4 l 14.46 bar 0 guard 0
     draw::rect metal3 45.5 2.2 49.5 $d1y1
@@ -176,7 +164,7 @@ proc draw_lna_stage1 {} {
     draw::rect metal3 50.3 0.4 51.3 0.7
     draw::via 1 4 50.35 0.45 51.25 0.65
 
-    # ---- C_T: two units stacked at the right, top plates d1, bottom plates vdd ----
+    # C_T: two units stacked at the right, top plates d1, bottom plates vdd
     draw::device cap_cmim C_T0 76.9 11.6 w 21.60 l 21.60
     draw::device cap_cmim C_T1 76.9 34.4 w 21.60 l 21.60
     draw::rect metal5 65.5 22.4 88.3 23.6
@@ -191,7 +179,7 @@ proc draw_lna_stage1 {} {
     draw::rect metal5 88.9 2.0 91.0 21.0
     draw::via 5 6 88.9 2.32 90.68 20.68
 
-    # ---- C_IN: three units, bottom plates joined (gate), top plates joined (g1) ----
+    # C_IN: three units, bottom plates joined (gate), top plates joined (g1)
     draw::device cap_cmim C_IN0 15.505 34.905 w 29.81 l 29.81
     draw::device cap_cmim C_IN1 46.515 34.905 w 29.81 l 29.81
     draw::device cap_cmim C_IN2 15.505 65.915 w 29.81 l 29.81
@@ -202,7 +190,7 @@ proc draw_lna_stage1 {} {
     # g1 port: the top plates out to the left edge
     draw::rect metal6 0.0 22.0 0.8 48.0
 
-    # ---- bias filter: R_F under C_T (vg1 at the bottom edge), R_B1 under C_F ----
+    # bias filter: R_F under C_T (vg1 at the bottom edge), R_B1 under C_F
     draw::device rppd R_F 70.0 21.08 w 1 l 38.42 bar 0
     draw::rect metal3 68.43 0.0 70.43 1.85
     draw::via 2 3 69.62 1.49 70.38 1.77
@@ -246,14 +234,14 @@ proc draw_lna_stage1 {} {
         draw::via 1 5 [expr {$x + 0.1}] 54.05 [expr {$x + 1.9}] 54.55
     }
 
-    # ---- vdd trunk up the right edge and along the top edge ----
+    # vdd trunk up the right edge and along the top edge
     draw::rect metal5 86.3 45.5 91.0 81.42
     draw::rect metal5 32.0 78.7 91.0 81.42
     draw::rect metal4 32.0 78.7 91.0 81.42
     draw::rect metal3 32.0 78.7 91.0 81.42
     draw::via 3 5 32.1 78.8 90.9 81.32
 
-    # ---- ports ----
+    # ports
     draw::pin g1 metal6 0.0 24.0 2.0 46.0
     draw::pin s1 metal5 0.0 2.0 2.0 17.0
     draw::pin d1 metal5 88.9 2.0 91.0 21.0
