@@ -49,23 +49,40 @@ proc draw::pin {name layer x1 y1 x2 y2} {
     }
 }
 
-# leaf cell placed with its own origin at (x, y) in the cell being drawn
-proc draw::place {cell name x y} {
+# leaf cell placed with its own origin at (x, y) in the cell being drawn; a turned leaf is
+# rotated a quarter turn clockwise and placed with its lower left corner at (x, y)
+proc draw::place {cell name x y {turned 0}} {
     load $cell
     select top cell
     lassign [box values] x1 y1 x2 y2
     load $::drawing
+    if {$turned} {
+        box ${x}um ${y}um ${x}um ${y}um
+        getcell $cell
+        identify $name
+        select cell $name
+        rotate 90
+        move to ${x}um ${y}um
+        select clear
+        dict set ::placed $cell [list 1 $x $y $x1 $y1 $x2 $y2]
+        return [list $x $y [expr {$x + $y2 - $y1}] [expr {$y + $x2 - $x1}]]
+    }
     box [expr {$x + $x1}]um [expr {$y + $y1}]um [expr {$x + $x1}]um [expr {$y + $y1}]um
     getcell $cell
     identify $name
-    dict set ::placed $cell [list $x $y]
+    dict set ::placed $cell [list 0 $x $y $x1 $y1 $x2 $y2]
     select clear
     return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
 }
 
 # a leaf's pin rectangle in the core's coordinates
 proc draw::pin_at {cell name} {
-    lassign [dict get $::pins $cell $name] layer x1 y1 x2 y2
-    lassign [dict get $::placed $cell] x y
-    return [list $layer [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+    lassign [dict get $::pins $cell $name] layer px1 py1 px2 py2
+    lassign [dict get $::placed $cell] turned x y x1 y1 x2 y2
+    if {$turned} {
+        # a clockwise quarter turn takes (px, py) to (py, -px)
+        return [list $layer [expr {$py1 + $x - $y1}] [expr {$y + $x2 - $px2}] \
+                    [expr {$py2 + $x - $y1}] [expr {$y + $x2 - $px1}]]
+    }
+    return [list $layer [expr {$px1 + $x}] [expr {$py1 + $y}] [expr {$px2 + $x}] [expr {$py2 + $y}]]
 }

@@ -1,11 +1,12 @@
-# lna_core: bias at the origin, stage 1 and stage 2 above it, the start-up below, the
-# decoupling on top, and two Metal5 supply buses on the right. Straps run in the gaps.
+# lna_core: bias at the origin, stage 1 and stage 2 above it, the start-up turned upright on
+# the left, the decoupling on top, and two Metal5 supply buses on the right. Straps run in
+# the gaps, and cross the start-up's Metal4 tracks on Metal5.
 
 namespace eval core {
     variable vss_bus {182.0 187.0}
     variable vdd_bus {190.0 195.0}
     variable right 200.0
-    variable bottom -36.0
+    variable bottom -6.0
     variable top 240.0
 }
 
@@ -38,7 +39,7 @@ proc draw_lna_core {} {
     draw::place lna_bias xbias 0 0
     draw::place lna_stage1 xstage1 0 110
     draw::place lna_stage2 xstage2 108 122
-    draw::place lna_startup xstartup -230 -30
+    draw::place lna_startup xstartup -24 $core::bottom 1
     draw::place lna_decap xdecap 20 235
 
     lassign $core::vss_bus vss1 vss2
@@ -57,11 +58,13 @@ proc draw_lna_core {} {
     draw::rect metal3 $x2 $y1 $vdd2 $y2
     draw::via 3 5 [expr {$vdd1 + 0.5}] [expr {$y1 + 0.3}] [expr {$vdd2 - 0.5}] [expr {$y2 - 0.3}]
 
-    # start-up tracks to the buses
-    foreach {net x1 x2} [list vss $vss1 $vss2 vdd $vdd1 $vdd2] {
-        lassign [core::at lna_startup $net] tx1 ty1 tx2 ty2
-        draw::rect metal4 $tx2 $ty1 $x2 $ty2
-        draw::via 4 5 [expr {$x1 + 0.5}] [expr {$ty1 + 0.3}] [expr {$x2 - 0.5}] [expr {$ty2 - 0.3}]
+    # the bias rails across to the start-up's tracks
+    foreach {net low high} {vss 101.0 103.2 vdd 0.3 2.7} {
+        set track [lindex [core::at lna_startup $net] 0]
+        draw::rect metal5 $track $low 2.0 $high
+        draw::via 4 5 $track $low [expr {$track + 2.0}] $high
+        draw::rect metal4 0.3 $low 2.0 $high
+        draw::via 3 5 0.5 [expr {$low + 0.2}] 1.8 [expr {$high - 0.2}]
     }
 
     # stage 1 and stage 2 vss down to the bias's vss rail
@@ -90,17 +93,17 @@ proc draw_lna_core {} {
     draw::rect metal4 $x1 $y1 $vss2 $y2
     draw::via 4 5 [expr {$vss1 + 0.5}] [expr {$y1 + 0.3}] [expr {$vss2 - 0.5}] [expr {$y2 - 0.3}]
 
-    # va: bias top to stage 1's vg1 and down the left side to the start-up
+    # va: bias top to stage 1's vg1 and across to the start-up
     lassign [core::lift lna_bias va up 3.9] vax vay
     lassign [core::at lna_stage1 vg1] x1 y1 x2 y2
     set vgx [expr {($x1 + $x2) / 2.0}]
-    draw::rect metal4 -6.0 [expr {$vay - 0.5}] [expr {$vgx + 0.5}] [expr {$vay + 0.5}]
+    draw::rect metal4 -3.0 [expr {$vay - 0.5}] [expr {$vgx + 0.5}] [expr {$vay + 0.5}]
     draw::via 3 4 [expr {$vgx - 0.43}] [expr {$vay - 0.5}] [expr {$vgx + 0.43}] [expr {$vay + 0.5}]
     draw::rect metal3 [expr {$vgx - 0.43}] [expr {$vay - 0.5}] [expr {$vgx + 0.43}] [expr {$y1 + 1.0}]
-    lassign [core::at lna_startup va] x1 y1 x2 y2
-    draw::via 4 5 -6.0 $y1 -5.2 $y2
-    draw::rect metal5 -6.0 $y1 -5.2 [expr {$vay + 0.5}]
-    draw::via 4 5 -6.0 [expr {$vay - 0.5}] -5.2 [expr {$vay + 0.5}]
+    set track [lindex [core::at lna_startup va] 0]
+    draw::rect metal5 $track [expr {$vay - 0.5}] -2.2 [expr {$vay + 0.5}]
+    draw::via 4 5 $track [expr {$vay - 0.5}] [expr {$track + 0.5}] [expr {$vay + 0.5}]
+    draw::via 4 5 -3.0 [expr {$vay - 0.5}] -2.2 [expr {$vay + 0.5}]
 
     # vg2: bias top to stage 2's gate feed, below the va strap
     lassign [core::lift lna_bias vg2 up 1.6] gx gy
@@ -109,24 +112,26 @@ proc draw_lna_core {} {
     draw::rect metal4 [expr {$x1 - 0.1}] [expr {$gy - 0.5}] [expr {$x2 + 0.1}] $y2
     draw::via 2 4 $x1 $y1 $x2 $y2
 
-    # pg and ota joined on the bias's left edge, down to the start-up's pg track
+    # pg and ota joined on the bias's left edge, across to the start-up's pg track
     lassign [core::at lna_bias pg] px1 py1 px2 py2
     lassign [core::at lna_bias ota] ox1 oy1 ox2 oy2
     draw::rect metal3 -3.8 $oy1 $px2 $py2
     draw::via 3 5 -3.8 $oy1 -3.0 $py2
-    lassign [core::at lna_startup pg] x1 y1 x2 y2
-    draw::via 4 5 -3.8 $y1 -3.0 $y2
-    draw::rect metal5 -3.8 $y1 -3.0 $py2
+    set track [lindex [core::at lna_startup pg] 0]
+    draw::rect metal5 $track $oy1 -3.0 $py2
+    draw::via 4 5 $track $oy1 [expr {$track + 0.5}] $py2
 
-    # iref and the trim pins: down from the bias's lower edge to the core's lower edge
-    lassign [core::at lna_startup iref] sx1 sy1 sx2 sy2
+    # iref and the trim pins: down from the bias's lower edge to the core's lower edge, iref
+    # also across to the start-up
     foreach pin {iref t0 t1 t2} {
         lassign [core::lift lna_bias $pin down 1.6] x y
         draw::via 4 5 [expr {$x - 0.4}] [expr {$y - 0.5}] [expr {$x + 0.4}] [expr {$y + 0.5}]
         draw::rect metal5 [expr {$x - 0.4}] $core::bottom [expr {$x + 0.4}] [expr {$y + 0.5}]
         draw::pin $pin metal5 [expr {$x - 0.4}] $core::bottom [expr {$x + 0.4}] [expr {$core::bottom + 1.0}]
         if {$pin eq "iref"} {
-            draw::via 4 5 [expr {$x - 0.4}] $sy1 [expr {$x + 0.4}] $sy2
+            set track [lindex [core::at lna_startup iref] 0]
+            draw::rect metal5 $track -4.5 [expr {$x + 0.4}] -3.5
+            draw::via 4 5 $track -4.5 [expr {$track + 0.5}] -3.5
         }
     }
 
