@@ -7,7 +7,8 @@ of the plan added cases R1 to R4. A second review, held once every row was met o
 read the circuit as built and added cases S1 to S6 and the minor ones after them. This table keeps
 each case that held, its fix and the test or run that covers it. A run named "sign-off run" is
 ``signoff run signoff/lna.toml`` on the schematic with the package, at commit 0c05a39 (run R4),
-unless another run is named. Run R3, on commit 30a9cb2, had no package and trimmed by M1's gm/I_D.
+unless another run is named. Run E1 is the same command on commit de5474f with the drawn leaves
+extracted, and run C1 is ``signoff run signoff/lna_core.toml`` on commit ce52238. Run R3, on commit 30a9cb2, had no package and trimmed by M1's gm/I_D.
 
 .. list-table::
    :header-rows: 1
@@ -166,12 +167,25 @@ unless another run is named. Run R3, on commit 30a9cb2, had no package and trimm
      - serious
      - Each leaf drawn as its own cell and listed with its layout, V_od read without a device's
        vth.
-     - Not built yet. The layout is open in signoff/pending.
+     - Fixed. Stage 1, stage 2, the bias, the start-up and the decoupling are drawn as leaves
+       and listed with their layouts in ``signoff/lna.toml``, and the assembled core is judged
+       whole in ``signoff/lna_core.toml`` (DRC, LVS, extraction and the locked start-up row,
+       run C1 on commit ce52238). In run E1 (commit de5474f) every command bench ran its trim
+       search, same-die check and loop opening on the extracted leaves, and every binding row
+       was met. V_od is now 2 I_D / g_m from a sweep of I_REF, which drifts more over
+       temperature than V_GS - V_th did, so the own row stands open (doc/notes/core-layout.md).
    * - S3
      - One extracted device per finger makes the benches about 14 times slower.
      - serious
      - Fewer, wider fingers in the bias and start-up, or a finger-merged extracted netlist.
-     - Not built yet. The layout is open in signoff/pending.
+     - Fixed with both. The bias and start-up units went from 0.3 to 0.6 um and the loop PMOS
+       fingers from 4 to 8 um (706 fingers to 419, dummies not counted), and the benches simulate the
+       extraction with each device's fingers merged (``layout/merge_fingers.py``), which keeps
+       all of Magic's capacitance. ``make finger-split`` (``doc/runs/finger_split_twotone.txt``)
+       times one twotone run at tt (commit b0d8fcb): 42 s on the schematic (38 MOS), 353 s on
+       the schematic split finger by finger (419 MOS), and 69 s on the merged extraction (46
+       MOS with the dummies, 329 wiring capacitors). Run E1, every row at every corner with 40
+       mismatch samples, took 7.5 minutes on 8 cores.
    * - S4
      - The noise bench's source line ``temp=16.85`` makes noise at 317 K, so NF read 0.2 dB
        high, and the pad test never ran that line.
@@ -216,24 +230,34 @@ unless another run is named. Run R3, on commit 30a9cb2, had no package and trimm
      - minor
      - R_D was set where K peaks, which also costs the least S21 (0.15 dB better than 4 ohm).
        Lg, Ls and Ld are re-tuned once after extraction.
-     - Sign-off run: S21 12.70 dB at ss_hot_bcs. The re-tune is not done yet (layout).
+     - Lg 7 to 7.8 nH and Ld 2 to 1.95 nH at tt on the extracted leaves, frozen before the rows
+       were judged (``doc/notes/coil-retune.md``, ``doc/runs/coil_retune.txt``): S21 peaks at
+       2.43 GHz and S11 is lowest at 2.44 GHz. Run E1: S21 13.09 dB at ss_hot_bcs.
    * - S-m4
      - Magic's cap_cmim generator clamps w and l at 30 um.
      - minor
      - Capacitors over 30 um a side become unit arrays.
-     - lna_decap is built of 30 um units. C_IN, C_F, C_C2, C_T, C_C3 and C_OUT are still single
-       instances, open with the layout.
+     - Fixed. Every capacitor over 30 um a side is an array of equal square units in the
+       schematic (C_IN 3, C_F 2, C_C2 3, C_T 2, C_C3 4, C_OUT 6 units, written by the
+       generator), and LVS of the core matches (run C1).
    * - S-m5
      - Once the leaves carry layouts, a fault in a schematic alone reaches LVS and no row.
      - minor
      - Circuit faults patch the schematic and the layout script together, or sit in the buffer or
        the coils.
-     - No fault is built yet (signoff/pending).
+     - ``signoff/lna_core.toml`` plants the start-up pull-up M_ZP at L = 1 um in the schematic
+       and the layout script together, so LVS matches and the core start-up row fails, and a
+       via left out of stage 2's layout, which LVS refuses. Both are caught in run C1. The
+       fault that moves a model figure waits for the model (signoff/pending).
    * - S-m6
      - R_P2 and R_L2 are mostly rppd head resistance, and R_L2 carries 7 mA.
      - minor
      - The kit's current density is checked when the leaves are drawn.
-     - Not done yet (layout).
+     - Partly done. The kit's technology LEF gives 1 mA/um on Metal1 and 2 mA/um on Metal2 to
+       Metal5 (no temperature stated), and the lines were drawn to at most 1 mA/um. No file of
+       the kit on this machine gives a current limit for rppd (the r3_cmc model card leaves
+       jmax at its default), and the process specification could not be read here, so R_L2
+       (0.70 mA per um of width) and R_P2 (0.77 mA/um) are not checked against one.
    * - S-m7
      - S22 is -2.45 dB and no row covers it.
      - minor

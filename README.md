@@ -19,58 +19,80 @@ louver-front is a two-stage CMOS low-noise amplifier for a 2.4 GHz receiver on I
 
 ## Results
 
-Only the sign-off command's last line counts: **only SIGNOFF PASS is signed off**. The figures below are worst over the corners, from the schematic in its package (no layout is drawn yet), made by the sign-off run named in the last column.
+Only the sign-off command's last line counts: **only SIGNOFF PASS is signed off**. The figures below are worst over the corners. The schematic column is run R4, the schematic in its package with estimated wire loads. The extracted column is run E1, in which stage 1, stage 2, the bias, the start-up and the decoupling are simulated from Magic's extraction of their layouts (capacitance only, fingers merged), the buffer from its schematic, with the package and the coils re-tuned after extraction.
 
-| row | limit | worst, schematic | at | typical (tt) | run |
+| row | limit | schematic, worst (R4) | extracted, worst (E1) | at (E1) | extracted, tt (E1) |
 |---|---|---|---|---|---|
-| S21, 2.40 to 2.48 GHz | at least 11 dB | 12.70 dB | ss_hot_bcs | 15.22 dB | R4 |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -12.23 dB | ff_cold | -17.52 dB | R4 |
-| Rollett K, 0.1 to 20 GHz, all eight codes | above 1 | 159 | ff_cold | 178 | R4 |
-| \|delta\|, 0.1 to 20 GHz, all eight codes | below 1 | 0.985 | ff_cold_wcs | 0.984 | R4 |
-| noise figure, .noise, source at 290 K | at most 4.5 dB (stretch 3 dB at tt) | 3.19 dB | ss_hot | 2.31 dB | R4 |
-| IIP3 per tone after trim | at least -10 dBm (stretch -7 dBm at tt) | -8.32 dBm | ff_hot_wcs | -7.74 dBm, stretch missed | R4 |
-| IIP3 spread across corners | at most 3 dB | 1.40 dB | ff_hot_wcs against ss_hot_bcs | | R4 |
-| IIP3 over 20 mismatch samples, each trimmed, at tt and ff_hot_wcs | at least -10 dBm | -8.35 dBm | ff_hot_wcs sample 18 | -8.00 dBm (tt sample 5) | R4 |
-| supply power, idle, both pins | at most 36 mW at tt | | | 34.58 mW | R4 |
-| gain of a 2.44 GHz tone, transient, own bias | at least 11 dB | 12.73 dB | ss_hot_bcs | 15.19 dB | R4 |
-| M1 current 20 us after a supply ramp from 0 | at least 1 mA | 4.80 mA | ss_hot_bcs | 7.64 mA | R4 |
-| bias loop phase margin, double injection, codes 0, 7 and trimmed | at least 45 deg | 79.0 deg | ff_cold | 81.2 deg | R4 |
-| M1 overdrive at -40 and 85 C against 27 C (own row) | within 3 % | 1.41 % | ss_hot_bcs | 0.77 % | R4 |
-| model IIP3 against the transistors | within 2 dB | not built | | | |
+| S21, 2.40 to 2.48 GHz | at least 11 dB | 12.70 dB | 13.09 dB | ss_hot_bcs | 15.56 dB |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -12.23 dB | -14.32 dB | ff_cold | -25.36 dB |
+| Rollett K, 0.1 to 20 GHz, all eight codes | above 1 | 159 | 163 | ff_cold | 180 |
+| \|delta\|, 0.1 to 20 GHz, all eight codes | below 1 | 0.985 | 0.986 | ff_cold_wcs | 0.984 |
+| noise figure, .noise, source at 290 K | at most 4.5 dB (stretch 3 dB at tt) | 3.19 dB | 3.02 dB | ss_hot | 2.34 dB |
+| IIP3 per tone after trim | at least -10 dBm (stretch -7 dBm at tt) | -8.32 dBm | -8.65 dBm | ss_cold | -8.00 dBm, stretch missed |
+| IIP3 spread across corners | at most 3 dB | 1.40 dB | 1.36 dB | | |
+| IIP3 over 20 mismatch samples, each trimmed, at tt and ff_hot_wcs | at least -10 dBm | -8.35 dBm | -8.67 dBm | ff_hot_wcs sample 3 | |
+| supply power, idle, both pins | at most 36 mW at tt | 34.58 mW | | | 35.11 mW |
+| gain of a 2.44 GHz tone, transient, own bias | at least 11 dB | 12.73 dB | 13.11 dB | ss_hot_bcs | 15.53 dB |
+| M1 current 20 us after a supply ramp from 0 | at least 1 mA | 4.80 mA | 4.89 mA | ss_hot_bcs | 7.76 mA |
+| bias loop phase margin, double injection, codes 0, 7 and trimmed | at least 45 deg | 79.0 deg | 78.4 deg | ff_cold | 80.7 deg |
+| M1 overdrive at -40 and 85 C against 27 C (own row) | within 3 % | 1.41 % (V_GS - V_th) | 9.19 %, missed (2 I_D / g_m) | ss_hot | 8.70 % |
+| model IIP3 against the transistors | within 2 dB | not built | not built | | |
 
-Run R4 is `signoff run signoff/lna.toml` on commit 0c05a39, on the schematic with estimated wire loads and the package, at the seven locked corners, with 20 mismatch samples at tt and at ff_hot_wcs. The CI run of commit e8f714f (`.ci/run` in a clean clone with an empty HOME, 5 minutes 20 seconds on 8 cores, 105 tests passed) gave every figure of R4 unchanged. The verdict was SIGNOFF OPEN: every binding row is met on the schematic, and the model row, which has no bench yet, is open in `signoff/pending` with the other parts not built yet. The trim picked codes 4, 2, 2, 7, 6, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs, the same in every bench, codes 3 to 5 over the tt samples and 1 to 3 over the ff_hot_wcs samples. Every command-bench run found its die equal to the search's (V_A and M1's current differed by 0). The bias loop's balance error V_A - V_R stayed below 0.12 mV at codes 0, 7 and the trimmed code at every corner.
+The drawn core alone (`signoff run signoff/lna_core.toml`, run C1) passes the kit's DRC, LVS against the leaves' schematics, and extraction. Its start-up row holds at its three corners with the core's coils and bond wire (7.76 mA at tt, 7.41 mA at ss_cold, 6.11 mA at ff_hot), and both planted faults are caught: a via left out of stage 2 fails LVS, and the start-up pull-up drawn at L = 1 um in the schematic and the layout alike leaves the core unbiased.
 
-Runs outside CI, each recorded in `doc/runs/` with its command and commit: the crossings of the specification's ranges (`make crossings`, every binding row met at ss_cold, ss_cold_bcs, ss_hot_bcs, ss_hot_hv, ff_hot_bcs and ff_hot_wcs), IIP3 and gain at every code and corner (`make code-sweep`), S21 over 20 mismatch samples at ss_hot_bcs (`make s21-mismatch`, 11.47 dB lowest), the package without decoupling (`make package-cases`) and the follower's room at ss_cold (`make follower-room`, IM3 rising 3.01 dB per dB from -36 to -30 dBm).
+Run R4 is `signoff run signoff/lna.toml` on commit 0c05a39. Run E1 is the same command on commit de5474f, with the leaves built by `make extracted`, and C1 is `signoff run signoff/lna_core.toml` on commit ce52238. Both verdicts were SIGNOFF OPEN. Every binding row is met on the extracted leaves; the model row, the own V_od row and the own layout-rule rows are open in `signoff/pending` with their reasons. signoff labels the amplifier's rows "on the schematic" because the buffer is still a schematic; its inputs list the merged extractions, and its only note on views says that lna_buffer was simulated from its SPICE netlist. The trim picked codes 4, 3, 3, 7, 6, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs on the extracted leaves. E1 took 7.5 minutes on 8 cores. One twotone run at tt takes 42 s on the schematic, 353 s with every finger a device, as Magic extracts them, and 69 s on the merged extraction (`make finger-split`, commit b0d8fcb).
+
+Runs outside CI, each recorded in `doc/runs/` with its command and commit: the coil re-tune (`make coil-retune`), the twotone run time on schematic, finger-split and merged netlists (`make finger-split`), the crossings of the specification's ranges (`make crossings`, schematic, every binding row met at ss_cold, ss_cold_bcs, ss_hot_bcs, ss_hot_hv, ff_hot_bcs and ff_hot_wcs), IIP3 and gain at every code and corner (`make code-sweep`), S21 over 20 mismatch samples at ss_hot_bcs (`make s21-mismatch`, 11.47 dB lowest), the package without decoupling (`make package-cases`) and the follower's room at ss_cold (`make follower-room`, IM3 rising 3.01 dB per dB from -36 to -30 dBm). These were made on the schematic before the layout, except the first two.
 
 ## Getting started
 
 The project needs ngspice 45, xschem, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on the machine. signoff is not part of this project. Its last line is its verdict, and only SIGNOFF PASS is signed off.
 
 ```
-make typical    # Python packages, netlists, every bench once at the typical corner (signoff sim)
-make test       # Python packages, netlists from xschem, then the pytest tests
+make typical    # Python packages, netlists, layout, extraction, every bench once at tt (signoff sim)
+make test       # Python packages, netlists from xschem, the layout, then the pytest tests
 ```
 
-`make signoff` runs `signoff run signoff/lna.toml`, every row at every corner with the 20 mismatch samples at tt and ff_hot_wcs, in about five minutes on 8 cores. `.ci/run` installs what it needs, runs `make test` and the sign-off of every configuration in `signoff/`, and prints `signoff/pending`, the list of what is still open.
+`make layout` draws the core with Magic into `build/gds/`, and `make extracted` extracts each drawn leaf (`signoff extract layout/leaves.toml CELL`) and merges its fingers into `build/merged/`, the netlists that `signoff/lna.toml` simulates. `make signoff` runs both configurations: `signoff/lna.toml`, every row at every corner with the 20 mismatch samples at tt and ff_hot_wcs, in about 8 minutes on 8 cores, and `signoff/lna_core.toml`, the drawn core's DRC, LVS, extraction, start-up and planted faults, in under a minute. `.ci/run` installs what it needs, builds the netlists, the layout and the extractions, runs `make test` and the sign-off of every configuration in `signoff/`, and prints `signoff/pending`, the list of what is still open.
 
 ## Blocks
 
 | cell | view | function |
 |---|---|---|
-| lna_stage1 | xschem | M1 (30 fingers of 5 um, L = 0.13 um) with Ls degeneration, M2 cascode, tank C_T and R_P (27.5 ohm rsil in series with 27.5 ohm rppd) with Ld, input DC block, gate feed and bias filter, Cex |
-| lna_stage2 | xschem | M3 (24 fingers of M1's finger, at M1's overdrive), load R_L2 (58 ohm rppd), coupling and gate feed |
+| lna_stage1 | xschem, drawn | M1 (30 fingers of 5 um, L = 0.13 um) with Ls degeneration, M2 cascode, tank C_T and R_P (27.5 ohm rsil in series with 27.5 ohm rppd) with Ld, input DC block, gate feed and bias filter, Cex |
+| lna_stage2 | xschem, drawn | M3 (24 fingers of M1's finger, at M1's overdrive), load R_L2 (58 ohm rppd), coupling and gate feed |
 | lna_buffer | xschem | M4 follower (104 fingers, L = 0.13 um), M5 sink (104 fingers, L = 0.26 um, 52 times the bias diode), 6 pF output coupling |
-| lna_bias | xschem | replicas M_A (2 fingers) and M_B (8 fingers), R_OD of rppd and rsil, two-stage OTA, trim DAC turned round by a PMOS mirror, VG2 replica M_C, VBN diode |
-| lna_startup | xschem | pulls the OTA output down while V_A is low, with a current copied from I_REF; holds the loop off without I_REF |
-| lna_decap | xschem, drawn with wires | supply decoupling: 36 cap_cmim units of 30 by 30 um (49 pF) behind R_D, about 2 ohm of rsil |
-| lna_core | SPICE | stage 1, stage 2, bias, start-up and one lna_decap on vdd |
-| lna_top | SPICE | core, buffer on its own pin vddb with its own lna_decap, and the three coils (Lg 7 nH, Ls 0.6 nH, Ld 2 nH) |
+| lna_bias | xschem, drawn | replicas M_A (2 fingers) and M_B (8 fingers), R_OD of rppd and rsil, two-stage OTA, trim DAC turned round by a PMOS mirror, VG2 replica M_C, VBN diode |
+| lna_startup | xschem, drawn | pulls the OTA output down while V_A is low, with a current copied from I_REF; holds the loop off without I_REF |
+| lna_decap | xschem drawn with wires, drawn | supply decoupling: 36 cap_cmim units of 30 by 30 um (49 pF) behind R_D, about 2 ohm of rsil |
+| lna_core | SPICE, drawn | stage 1, stage 2, bias, start-up and one lna_decap on vdd |
+| lna_top | SPICE | core, buffer on its own pin vddb with its own lna_decap, and the three coils (Lg 7.8 nH, Ls 0.6 nH, Ld 1.95 nH, re-tuned after extraction) |
 | coil | SPICE | L in series with 2 pi 2.44 GHz L / 10, so Q = 10 at 2.44 GHz |
 | package | SPICE | lna_top behind a bond wire of 1 nH and 0.3 ohm on vdd and on vddb; every bench places the amplifier in it |
 
 The loads are where the design departs most from a textbook LNA. IIP3 is set at the output, so it follows the gain ahead of o2, and an all-rsil load (+3100 ppm/K, 14 percent process spread) made the gain, and with it IIP3, swing by 7 dB over the corners. R_L2 is rppd, which hardly moves with temperature, and R_P is half rsil and half rppd, so its rise with temperature roughly offsets the fall of gm at constant overdrive instead of overshooting it. The notes in `doc/notes/` keep each design failure met on the way, with its cause and fix.
 
-Five of the schematics are still typed out by `xschem/generate_rf_cells.py` and `xschem/generate_bias_cells.py` from their size tables, so sizes are changed there, and they are to be redrawn with wires (open in `signoff/pending`). lna_decap is drawn by hand. Every device carries a short text with the reason for its size, and the wire loads in the schematics are estimates.
+Five of the schematics are still typed out by `xschem/generate_rf_cells.py` and `xschem/generate_bias_cells.py` from their size tables, so sizes are changed there, and they are to be redrawn with wires (open in `signoff/pending`). lna_decap is drawn by hand. Every device carries a short text with the reason for its size. The drawn leaves carry no wire-load estimates; their wiring comes from the extraction.
+
+## Layout
+
+The core is drawn by Magic scripts in `layout/`: one file a leaf, each placing the kit's device generators and drawing its own wires, and `layout/lna_core_straps.tcl`, which places the leaves and draws the straps between them. `layout/lna_core.tcl` runs both steps. The leaves are read back from their own GDS when the core is assembled, because Magic drops layers from poly resistors when it writes them again lower in a hierarchy.
+
+![lna_core](doc/lna_core_layout.png)
+
+The core is 224 by 418 um (93,500 um2 of bounding box, run C1), and the MIM capacitors take most of it: the decoupling array on top, stage 1 (left) and stage 2 (right) above the bias, and the start-up turned upright along the left edge. Two Metal5 buses on the right carry vdd and vss. o2 and vbn leave on the right edge towards the buffer, g1 and s1 on the left, and iref and the trim pins on the lower edge. The picture is written from the GDS by `make layout-png`.
+
+| port of lna_core | layer | edge |
+|---|---|---|
+| g1 | TopMetal1 | left, stage 1 |
+| s1 | Metal5 | left, stage 1 |
+| d1 | Metal5 | between stage 1 and stage 2 |
+| o2 | Metal4 | right |
+| vbn | Metal3 | right |
+| iref, t0, t1, t2 | Metal5 | lower |
+| vdd, vss | Metal5 | lower end of the buses |
+
+Matching follows the leaves: the replicas M_A and M_B are one common-centroid row of single fingers of M1's size and orientation, with a dummy at each end, at the top left of the bias, below M1's left end and about 12 um from it, with the bias's vss rail and the va and vg2 straps in between; the DAC legs, M_REF, M_T and M_K are one array of the 0.6 by 8 um unit with dummy units at every row end; the loop PMOS are one interdigitated row; and the OTA pair sits side by side. The project's own layout rules (LU.b, and the specification's wide-metal spacing) are measured by `layout/rules.py`: on the core the farthest N+ from a substrate tie is 6.2 um and no wide line has a neighbour too close (`tests/test_rules.py`, which also plants one fault for each rule in a copy of the core). Current-carrying lines were drawn to at most 1 mA per um of Metal1 to Metal5, under the 1 mA/um (Metal1) and 2 mA/um (Metal2 to Metal5) that the kit's technology LEF gives; the kit files on this machine give no current limit for rppd, so R_L2 and R_P2 (0.7 and 0.77 mA per um of width) are not checked against one.
 
 ## Supply and package
 
@@ -90,7 +112,7 @@ Every bench feeds the amplifier from a board supply through `spice/package.spice
 
 ## Trim
 
-The code is chosen on the die that is then measured. The command benches (`benches/rfbench.py`) first run the search of `lna/search.py` at 27 C and 1.2 V. For each code it takes the amplifier's gain from the 50 ohm source to the 50 ohm load at 2.44 GHz, and it also sweeps the bench's reference current by 30 percent around 20 uA, which moves V_A and M1's gate, so that a polynomial fit of M1's current against V_A gives c1, c3 and gm/I_D. The code whose gain is nearest the frozen target (15.24 dB, the typical die at code 4, from `make trim-target`) is taken, the lower one on a tie, among the codes up to the gain's peak. The bench prints it with its residual in dB and a flag at either end of the range.
+The code is chosen on the die that is then measured. The command benches (`benches/rfbench.py`) first run the search of `lna/search.py` at 27 C and 1.2 V. For each code it takes the amplifier's gain from the 50 ohm source to the 50 ohm load at 2.44 GHz, and it also sweeps the bench's reference current by 30 percent around 20 uA, which moves V_A and M1's gate, so that a polynomial fit of M1's current against V_A gives c1, c3 and gm/I_D. The code whose gain is nearest the frozen target (15.58 dB, the typical die at code 4 on the extracted leaves, from `make trim-target`) is taken, the lower one on a tie, among the codes up to the gain's peak. The bench prints it with its residual in dB and a flag at either end of the range.
 
 We trim by gain because IIP3 is set at the output. At one corner, IIP3 plus gain changes little from die to die (0.7 dB over the ff_hot_wcs samples), so a die with more gain has less IIP3, and the gain moves with the load resistors and with the copies of the bias in stage 2 and the follower, which M1's gm/I_D never sees (`doc/notes/rf-iip3-mismatch-hot-wcs.md`). The replica loop still holds M1's overdrive over supply and temperature with the code held. Codes past the gain's peak are left out because there o2 runs out of room and the gain falls back. M1's gm/I_D and the predicted stage 1 IIP3 (from c1, c3 and the measured match gain) are printed as checks. At ss_hot_bcs the target is out of reach, so that corner takes code 7 and is flagged. The measurement then repeats the search's operating point for the chosen code and stops unless V_A and M1's current agree to 0.1 mV and 0.1 percent, and only then moves to the corner's own supply and temperature.
 
@@ -99,6 +121,7 @@ We trim by gain because IIP3 is set at the output. At one corner, IIP3 plus gain
 | folder | holds |
 |---|---|
 | xschem/ | leaf schematics and their generators |
+| layout/ | Magic scripts of the leaves and the core, the EXTBlock fix, the finger merge, the own layout rules, the core picture and the leaves' extraction configuration |
 | spice/ | lna_core, lna_top, coil, package |
 | benches/ | ngspice decks (power, startup), the command benches (sparam, noise, tran, twotone, vod, loop, and code_sweep outside CI), the loop bench's open core, the configurations and patches of the recorded runs |
 | lna/ | measurement code: readers, two-tone IIP3, Taylor coefficients, trim choice and search, S-parameters, noise figure, loop gain by double injection |

@@ -2,6 +2,12 @@
 
 The core is drawn by layout/lna_core.tcl in two Magic runs. The first draws each leaf (lna_stage1, lna_stage2, lna_bias, lna_startup, lna_decap) from the kit's device generators with wires placed by the leaf's own script, and writes one GDS a leaf. layout/extblock.py then adds the EXTBlock layer around the poly resistors. The second run reads the leaves back from their GDS with `gds readonly true`, places them, draws the straps, the two Metal5 supply buses and the core's ports, and writes build/gds/lna_core.gds. Each leaf is listed with its layout in signoff/lna.toml and is simulated from Magic's extraction with the fingers of each transistor merged into one device (layout/merge_fingers.py, `make extracted`), which keeps all of Magic's wiring capacitance.
 
+## Schematic changes made for the layout
+
+Every capacitor over 30 um a side became the fewest equal square units, because Magic's cap_cmim generator clamps a side at 30 um. C_C2 now has its top plate on stage 2's gate, so its bottom plate, with its capacitance to the substrate, hangs on d1, where the tank absorbs it. The wire-load estimates left the drawn leaves, whose wiring now comes from the extraction.
+
+The bias and start-up arrays went from a unit of 0.3 by 8 um to one of 0.6 by 8 um, and the loop PMOS and the OTA's PMOS from 4 to 8 um fingers, which halves their finger count and the devices Magic extracts. Every ratio stayed an exact count of one unit. Two counts could not be halved and moved by one unit of the old size: the DAC's base leg from 49 to 48 (0.700 to 0.686 I_REF) and the OTA tail and the start-up's detector copy from 7 to 8 (2.0 to 2.3 uA). The trim target was frozen again afterwards.
+
 ## Failures met while drawing, and their fixes
 
 | failure | cause | fix |
