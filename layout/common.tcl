@@ -16,10 +16,8 @@ proc draw::via {from to x1 y1 x2 y2} {
     }
 }
 
-# kit device from Magic's generator, centred on (x, y)
-proc draw::device {kind name x y args} {
-    box 0um 0um 0um 0um
-    magic::gencell sg13g2::$kind $name {*}$args
+# selected cell moved so that its box is centred on (x, y); returns the box
+proc draw::centre {name x y} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set dx [expr {$x - ($x1 + $x2) / 2.0}]
@@ -27,6 +25,13 @@ proc draw::device {kind name x y args} {
     move to [expr {$x1 + $dx}]um [expr {$y1 + $dy}]um
     select clear
     return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# kit device from Magic's generator, centred on (x, y)
+proc draw::device {kind name x y args} {
+    box 0um 0um 0um 0um
+    magic::gencell sg13g2::$kind $name {*}$args
+    return [draw::centre $name $x $y]
 }
 
 # x of source/drain stripe i (0 to nf) of a generated MOS centred on x

@@ -21,12 +21,7 @@ proc stage1::device_turned {kind name x y angle args} {
     magic::gencell sg13g2::$kind $name {*}$args
     select cell $name
     rotate $angle
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {$x - ($x1 + $x2) / 2.0}]
-    set dy [expr {$y - ($y1 + $y2) / 2.0}]
-    move to [expr {$x1 + $dx}]um [expr {$y1 + $dy}]um
-    select clear
+    return [draw::centre $name $x $y]
 }
 
 proc draw_lna_stage1 {} {
