@@ -62,6 +62,10 @@ leaf:
 	    || { tail -20 magic-$(CELL).log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $(GDS_DIR)/$(CELL).gds
 
+# the core's schematic netlist for LVS: the leaves and the level above
+$(NETLIST_DIR)/lna_core.spice: $(CORE_LEAVES:%=$(NETLIST_DIR)/%.spice) spice/lna_core.spice
+	cat $^ > $@
+
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
