@@ -8,6 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from lna.kit import spiceinit  # noqa: E402
+from lna.ngspice import read_wrdata  # noqa: E402
+from lna.sparam import driven_port  # noqa: E402
 
 
 def sweep(run_dir, work, gate_coils, drain_coils):
@@ -28,11 +30,9 @@ def sweep(run_dir, work, gate_coils, drain_coils):
                        stderr=subprocess.STDOUT, check=True)
 
     for index, (gate, drain) in enumerate(cases):
-        data = np.loadtxt(work / f"case_{index}.txt")
-        frequency = data[:, 0]
-        source = data[:, 7] + 1j * data[:, 8]
-        s21 = 20 * np.log10(np.abs(2 * (data[:, 4] + 1j * data[:, 5]) / source))
-        s11 = 20 * np.log10(np.abs(2 * (data[:, 1] + 1j * data[:, 2]) / source - 1))
+        frequency, (rfin, rfout, source) = read_wrdata(work / f"case_{index}.txt", 3,
+                                                       complex_values=True)
+        s11, s21 = (20 * np.log10(np.abs(value)) for value in driven_port(rfin, rfout, emf=source))
         centre = np.argmin(np.abs(frequency - 2.44e9))
         print(f"Lg {gate} Ld {drain}: S21 peaks at {frequency[np.argmax(s21)] / 1e9:.3f} GHz "
               f"({s21.max():.2f} dB), S11 lowest at {frequency[np.argmin(s11)] / 1e9:.3f} GHz "

@@ -7,7 +7,6 @@ namespace eval core {
     variable vdd_bus {190.0 195.0}
     variable right 200.0
     variable bottom -6.0
-    variable top 240.0
 }
 
 # rectangle of a pin of a placed leaf, without its layer
@@ -31,10 +30,15 @@ proc core::lift {cell pin direction length} {
     return [list $middle [expr {$end + 0.5}]]
 }
 
-proc draw_lna_core {} {
-    variable core::vss_bus
-    variable core::vdd_bus
+# a leaf's Metal3 supply pin carried right to its bus and dropped onto it
+proc core::to_bus {cell pin bus} {
+    lassign [core::at $cell $pin] x1 y1 x2 y2
+    lassign $bus left right
+    draw::rect metal3 $x2 $y1 $right $y2
+    draw::via 3 5 [expr {$left + 0.5}] [expr {$y1 + 0.3}] [expr {$right - 0.5}] [expr {$y2 - 0.3}]
+}
 
+proc draw_lna_core {} {
     # leaves
     draw::place lna_bias xbias 0 0
     draw::place lna_stage1 xstage1 0 110
@@ -50,13 +54,11 @@ proc draw_lna_core {} {
     draw::rect metal5 $vss1 $core::bottom $vss2 206.0
     draw::rect metal5 $vdd1 $core::bottom $vdd2 206.0
 
-    # bias rails to the buses
-    lassign [core::at lna_bias vss] x1 y1 x2 y2
-    draw::rect metal3 $x2 $y1 $vss2 $y2
-    draw::via 3 5 [expr {$vss1 + 0.5}] [expr {$y1 + 0.3}] [expr {$vss2 - 0.5}] [expr {$y2 - 0.3}]
-    lassign [core::at lna_bias vdd] x1 y1 x2 y2
-    draw::rect metal3 $x2 $y1 $vdd2 $y2
-    draw::via 3 5 [expr {$vdd1 + 0.5}] [expr {$y1 + 0.3}] [expr {$vdd2 - 0.5}] [expr {$y2 - 0.3}]
+    # bias rails and the stages' vdd to the buses
+    core::to_bus lna_bias vss $core::vss_bus
+    core::to_bus lna_bias vdd $core::vdd_bus
+    core::to_bus lna_stage1 vdd $core::vdd_bus
+    core::to_bus lna_stage2 vdd $core::vdd_bus
 
     # the bias rails across to the start-up's tracks
     foreach {net low high} {vss 101.0 103.2 vdd 0.3 2.7} {
@@ -74,15 +76,6 @@ proc draw_lna_core {} {
     draw::rect metal3 [expr {$x2 - 4.0}] [expr {$rail - 1.0}] [expr {$x2 - 1.0}] $y2
     lassign [core::at lna_stage2 vss] x1 y1 x2 y2
     draw::rect metal3 $x1 [expr {$rail - 1.0}] $x2 $y2
-
-    # stage 1 vdd rail across to the vdd bus, stage 2 vdd out to the right
-    lassign [core::at lna_stage1 vdd] x1 y1 x2 y2
-    draw::rect metal3 $x2 $y1 $vdd2 $y2
-    draw::rect metal5 $vdd1 $y1 $vdd2 $y2
-    draw::via 3 5 [expr {$vdd1 + 0.5}] [expr {$y1 + 0.3}] [expr {$vdd2 - 0.5}] [expr {$y2 - 0.3}]
-    lassign [core::at lna_stage2 vdd] x1 y1 x2 y2
-    draw::rect metal3 $x2 $y1 $vdd2 $y2
-    draw::via 3 5 [expr {$vdd1 + 0.5}] [expr {$y1 + 0.3}] [expr {$vdd2 - 0.5}] [expr {$y2 - 0.3}]
 
     # decoupling: vdd down to stage 1's vdd rail, vss across on Metal4 to the vss bus
     set stage1_vdd [lindex [core::at lna_stage1 vdd] 3]

@@ -1,8 +1,8 @@
 """Merge the fingers of each transistor in a Magic-extracted netlist into one device.
 
 Magic writes one MOS per finger, which makes the extracted benches many times slower
-than the schematic. Fingers in parallel (same model, length, gate and bulk, and the same
-pair of source/drain nets in either order) become one device with the summed width,
+than the schematic. Fingers in parallel (same model, finger width and length, gate and
+bulk, and the same pair of source/drain nets in either order) become one device with the summed width,
 ng set to the finger count and the junction areas and perimeters summed per terminal.
 Every other line, the wiring capacitance included, is kept as it is.
 """
@@ -34,7 +34,7 @@ def merge(lines):
             params = parameters(words[6:])
             if "ng" in params and params["ng"] != "1":
                 raise ValueError(f"already merged: {line.strip()}")
-            key = (model, params["l"], gate, bulk, frozenset((drain, source)))
+            key = (model, params["w"], params["l"], gate, bulk, frozenset((drain, source)))
             groups.setdefault(key, []).append((drain, source, params))
             if len(groups[key]) == 1:
                 kept.append(key)
@@ -46,7 +46,7 @@ def merge(lines):
         if isinstance(item, str):
             out.append(item)
             continue
-        model, length, gate, bulk, _ = item
+        model, _, length, gate, bulk, _ = item
         fingers = groups[item]
         drain, source = fingers[0][0], fingers[0][1]
         total = {"w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}

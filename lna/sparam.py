@@ -47,10 +47,16 @@ def network_from_drives(frequency, forward, reverse, z0=50.0, emf=1.0):
     `forward` holds the port voltages (v1, v2) with the source EMF at port 1,
     `reverse` the same with the EMF at port 2.
     """
-    forward_1, forward_2 = (np.asarray(value, dtype=complex) / emf for value in forward)
-    reverse_1, reverse_2 = (np.asarray(value, dtype=complex) / emf for value in reverse)
-    return make_network(frequency, 2 * forward_1 - 1, 2 * forward_2, 2 * reverse_1,
-                        2 * reverse_2 - 1, z0=z0)
+    s11, s21 = driven_port(*forward, emf=emf)
+    s22, s12 = driven_port(*reverse[::-1], emf=emf)
+    return make_network(frequency, s11, s21, s12, s22, z0=z0)
+
+
+def driven_port(driven, other, emf=1.0):
+    """Reflection at the driven port and transmission to the other, both ports in z0."""
+    driven = np.asarray(driven, dtype=complex) / emf
+    other = np.asarray(other, dtype=complex) / emf
+    return 2 * driven - 1, 2 * other
 
 
 def _db(values):
