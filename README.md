@@ -40,7 +40,7 @@ Only the sign-off command's last line counts: **only SIGNOFF PASS is signed off*
 
 The drawn core alone (`signoff run signoff/lna_core.toml`, run C1) passes the kit's DRC, LVS against the leaves' schematics, and extraction. Its start-up row holds at its three corners with the core's coils and bond wire (7.76 mA at tt, 7.41 mA at ss_cold, 6.11 mA at ff_hot), and both planted faults are caught: a via left out of stage 2 fails LVS, and the start-up pull-up drawn at L = 1 um in the schematic and the layout alike leaves the core unbiased.
 
-Run R4 is `signoff run signoff/lna.toml` on commit 0c05a39. Run E1 is the same command on commit de5474f, with the leaves built by `make extracted`, and C1 is `signoff run signoff/lna_core.toml` on commit ce52238. Both verdicts were SIGNOFF OPEN. Every binding row is met on the extracted leaves; the model row, the own V_od row and the own layout-rule rows are open in `signoff/pending` with their reasons. signoff labels the amplifier's rows "on the schematic" because the buffer is still a schematic; its inputs list the merged extractions, and its only note on views says that lna_buffer was simulated from its SPICE netlist. The trim picked codes 4, 3, 3, 7, 6, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs on the extracted leaves. E1 took 7.5 minutes on 8 cores. The CI run of commit fddb2ba (`.ci/run` in a clean clone with an empty HOME, 8 minutes 41 seconds on 8 cores, 128 tests passed, both configurations SIGNOFF OPEN) gave every figure of E1 and C1 unchanged. One twotone run at tt takes 42 s on the schematic, 353 s with every finger a device, as Magic extracts them, and 69 s on the merged extraction (`make finger-split`, commit b0d8fcb).
+Run R4 is `signoff run signoff/lna.toml` on commit 0c05a39. Run E1 is the same command on commit de5474f, with the leaves built by `make extracted`, and C1 is `signoff run signoff/lna_core.toml` on commit ce52238. Both verdicts were SIGNOFF OPEN. Every binding row is met on the extracted leaves; the model row, the own V_od row and the own layout-rule rows are open in `signoff/pending` with their reasons. signoff labels the amplifier's rows "on the schematic" because the buffer is still a schematic; its inputs list the merged extractions, and its only note on views says that lna_buffer was simulated from its SPICE netlist. The trim picked codes 4, 3, 3, 7, 6, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs on the extracted leaves. E1 took 7.5 minutes on 8 cores. The CI run of commit 9067cbf (`.ci/run` in a clean clone with an empty HOME, 9 minutes 17 seconds on 8 cores, 132 tests passed, both configurations SIGNOFF OPEN) gave every figure of E1 and C1 unchanged. One twotone run at tt takes 42 s on the schematic, 353 s with every finger a device, as Magic extracts them, and 69 s on the merged extraction (`make finger-split`, commit b0d8fcb).
 
 Runs outside CI, each recorded in `doc/runs/` with its command and commit: the coil re-tune (`make coil-retune`), the twotone run time on schematic, finger-split and merged netlists (`make finger-split`), the crossings of the specification's ranges (`make crossings`, schematic, every binding row met at ss_cold, ss_cold_bcs, ss_hot_bcs, ss_hot_hv, ff_hot_bcs and ff_hot_wcs), IIP3 and gain at every code and corner (`make code-sweep`), S21 over 20 mismatch samples at ss_hot_bcs (`make s21-mismatch`, 11.47 dB lowest), the package without decoupling (`make package-cases`) and the follower's room at ss_cold (`make follower-room`, IM3 rising 3.01 dB per dB from -36 to -30 dBm). These were made on the schematic before the layout, except the first two. The make targets now simulate the extracted leaves, and those five records have not been made again on them.
 
