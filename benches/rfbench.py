@@ -12,13 +12,15 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lna import loop, search  # noqa: E402
+from lna import loop, model, search  # noqa: E402
 from lna.errors import MeasurementError  # noqa: E402
 from lna.ngspice import read_wrdata, values_from_log  # noqa: E402
 from lna.noise import worst_noise_figure  # noqa: E402
 from lna.sparam import network_from_drives, sparameter_figures, worst_stability  # noqa: E402
 from lna.taylor import taylor_coefficients  # noqa: E402
-from lna.twotone import tone_gain_db, two_tone_iip3  # noqa: E402
+from lna.twotone import block_two_tone, tone_gain_db, two_tone_iip3  # noqa: E402
+from lna.trim import choose_gain_code  # noqa: E402
+from lna.units import BOLTZMANN, RS, T0  # noqa: E402
 
 SETTLE = 20e-9
 RECORD = 100e-9
@@ -72,9 +74,9 @@ def run_deck(workdir, name, text):
     return printed
 
 
-def measurement_deck(where, code, control, core_include=None):
+def measurement_deck(where, code, control, core_include=None, extra=""):
     """The bench circuit, identical to the search's, with one measurement's control block."""
-    return (search.bench_circuit(where, code, core_include=core_include) + ".control\n"
+    return (search.bench_circuit(where, code, core_include=core_include) + extra + ".control\n"
             + search.CONTROL_SETUP + search.same_die_check(code) + control + ".endc\n.end\n")
 
 
@@ -284,8 +286,174 @@ def loop_bench(where, choice):
     print(f"phase_margin_deg = {lowest:.3f}")
 
 
+# Block benches of the model. Stage 2 is driven from the tank and the buffer from o2 by two
+# tones of current into the node, so each sees the impedance that feeds it in the amplifier.
+D1 = f"{search.TOP}.d1"
+O2 = f"{search.TOP}.o2"
+EMF = "tone2"
+BLOCK_DRIVES = f"""
+* Norton drives of the block benches, off unless set
+.param acd1=0 ad1a=0 ad1b=0 aco2=0 ao2a=0 ao2b=0
+Id1a 0 {D1} dc 0 ac {{acd1}} sin(0 {{ad1a}} {{ftone1}})
+Id1b 0 {D1} dc 0 sin(0 {{ad1b}} {{ftone2}})
+Io2a 0 {O2} dc 0 ac {{aco2}} sin(0 {{ao2a}} {{ftone1}})
+Io2b 0 {O2} dc 0 sin(0 {{ao2b}} {{ftone2}})
+"""
+BLOCK_INPUTS = {"amplifier": (1, 0, 0), "stage2": (0, 1, 0), "buffer": (0, 0, 1)}
+BLOCK_NODES = {"amplifier": f"v({EMF}) v({D1}) v({O2}) v(rfout)",
+               "stage2": f"v({D1}) v({O2})", "buffer": f"v({O2}) v(rfout)"}
+NOISE_NODES = {"d1": D1, "o2": O2, "rfout": "rfout"}
+TONES = (2.43e9, 2.45e9)
+
+
+def block_input(block):
+    acin, acd1, aco2 = BLOCK_INPUTS[block]
+    return f"alterparam acin={acin}\nalterparam acd1={acd1}\nalterparam aco2={aco2}\n"
+
+
+def model_search_control():
+    """The three block gains at 2.44 GHz for every code, at 27 C and 1.2 V."""
+    lines = []
+    ratios = {"amplifier": f"mag(v({D1}) / v({EMF}))", "stage2": f"mag(v({O2}) / v({D1}))",
+              "buffer": f"mag(v(rfout) / v({O2}))"}
+    for code in search.CODES:
+        for block, ratio in ratios.items():
+            lines.append(f"alterparam code={code}\n{block_input(block)}"
+                         f"alterparam vsup={search.SEARCH_VDD}\nreset\n"
+                         f"option temp={search.SEARCH_TEMP}\nac lin 1 2.44g 2.44g\n"
+                         f"let block_{block}_{code} = {ratio}\nprint block_{block}_{code}\n")
+    return "".join(lines)
+
+
+def model_small_signal_control(where, code):
+    """Band AC of each block and the noise at every stage's output, at the corner."""
+    lines = [model_search_control(), f"alterparam code={code}\n"]
+    for block in BLOCK_INPUTS:
+        lines.append(at_corner(where, block_input(block)) + "ac lin 17 2.40g 2.48g\n"
+                     f"wrdata ac_{block}.txt {BLOCK_NODES[block]}\n")
+    lines.append(at_corner(where, block_input("amplifier")))
+    # the spectrum is the plot before the integrated noise that .noise leaves current
+    for name, node in NOISE_NODES.items():
+        lines.append(f"noise v({node}) vtone1 lin 17 2.40g 2.48g\nsetplot previous\n"
+                     f"wrdata noise_{name}.txt onoise_spectrum inoise_spectrum\n")
+    return "".join(lines)
+
+
+def model_trim(log):
+    """The model's own trim search: the code whose cascade S21 is nearest the target."""
+    names = [f"block_{block}_{code}" for code in search.CODES for block in BLOCK_INPUTS]
+    printed = values_from_log(log, names)
+    gains = [model.cascade_s21_db([printed[f"block_{block}_{code}"] for block in BLOCK_INPUTS])
+             for code in search.CODES]
+    return choose_gain_code(gains, search.TARGET_GAIN_DB), gains
+
+
+def band_runs(workdir):
+    frequency, (emf, d1, o2, rfout) = read_wrdata(workdir / "ac_amplifier.txt", 4,
+                                                  complex_values=True)
+    runs = {"g1": d1 / emf, "s21": 2 * rfout / emf}
+    for block, name in (("stage2", "g2"), ("buffer", "g3")):
+        block_frequency, (node_in, node_out) = read_wrdata(workdir / f"ac_{block}.txt", 2,
+                                                           complex_values=True)
+        if not np.array_equal(block_frequency, frequency):
+            raise MeasurementError(f"{block} band differs from the amplifier's")
+        runs[name] = node_out / node_in
+        runs[f"z_{name}"] = node_in
+    for name in NOISE_NODES:
+        noise_frequency, (onoise, inoise) = read_wrdata(workdir / f"noise_{name}.txt", 2)
+        if not np.allclose(noise_frequency, frequency.real):
+            raise MeasurementError(f"noise at {name} differs in frequency from the band")
+        runs[f"noise_{name}"] = onoise**2
+        runs[f"inoise_{name}"] = inoise
+    runs["frequency"] = frequency.real
+    return runs
+
+
+def stage_noise(runs):
+    """Each stage's own noise referred to its input, from the noise at its input and output."""
+    source = 4 * BOLTZMANN * T0 * RS
+    gains = [np.abs(runs[name]) for name in ("g1", "g2", "g3")]
+    return [runs["noise_d1"] / gains[0]**2 - source,
+            runs["noise_o2"] / gains[1]**2 - runs["noise_d1"],
+            runs["noise_rfout"] / gains[2]**2 - runs["noise_o2"]], gains
+
+
+def block_drives(runs, power):
+    """Tone currents into d1 and o2 that give each node its amplitude in the amplifier."""
+    emf = tone_emf(power)
+    drives = {}
+    for name, node_gain, impedance in (("d1", runs["g1"], runs["z_g2"]),
+                                       ("o2", runs["g1"] * runs["g2"], runs["z_g3"])):
+        for tone, suffix in zip(TONES, "ab"):
+            index = int(np.argmin(np.abs(runs["frequency"] - tone)))
+            drives[f"a{name}{suffix}"] = emf * abs(node_gain[index]) / abs(impedance[index])
+    return drives
+
+
+def model_transient_control(where, power, drives):
+    silent = {**two_tones(power), "atone1": 0, "atone2": 0, **{name: 0 for name in drives}}
+    cases = {"amplifier": two_tones(power),
+             "stage2": {**silent, "ad1a": drives["ad1a"], "ad1b": drives["ad1b"]},
+             "buffer": {**silent, "ao2a": drives["ao2a"], "ao2b": drives["ao2b"]}}
+    lines = []
+    for block, values in cases.items():
+        sources = "".join(f"alterparam {name}={value:.6g}\n" for name, value in values.items())
+        lines.append(at_corner(where, block_input("amplifier") + sources)
+                     + f"tran 2p {TWO_TONE_STOP} 0 2p\nwrdata tran_{block}.txt {BLOCK_NODES[block]}\n")
+    return "".join(lines)
+
+
+def model_bench(where, choice):
+    power = input_power_dbm()
+    log = run_deck(where["dir"], "model_ac", measurement_deck(
+        where, choice.code, model_small_signal_control(where, choice.code), extra=BLOCK_DRIVES))
+    check_same_die(where, log, choice)
+    picked, model_gains = model_trim(log)
+    runs = band_runs(where["dir"])
+    noise, ac_gains = stage_noise(runs)
+
+    log = run_deck(where["dir"], "model_tran", measurement_deck(
+        where, choice.code, model_transient_control(where, power, block_drives(runs, power)),
+        extra=BLOCK_DRIVES))
+    check_same_die(where, log, choice)
+    time, (emf, d1, o2, rfout) = read_wrdata(where["dir"] / "tran_amplifier.txt", 4)
+    amplifier = two_tone_iip3(time, rfout, *TONES, power, load=50.0, settle=SETTLE, record=RECORD)
+    blocks = [block_two_tone(time, emf, d1, *TONES)]
+    for block in ("stage2", "buffer"):
+        block_time, (node_in, node_out) = read_wrdata(where["dir"] / f"tran_{block}.txt", 2)
+        blocks.append(block_two_tone(block_time, node_in, node_out, *TONES))
+
+    def at(array, frequency):
+        return float(array[int(np.argmin(np.abs(runs["frequency"] - frequency)))])
+
+    sides = {side: [model.Stage(name, block.gain[side], at(stage_noise_array, tone), block.iip3_v[side])
+                    for name, block, stage_noise_array in zip(model.STAGES, blocks, noise)]
+             for side, tone in zip(model.SIDES, TONES)}
+    band = [[model.Stage(name, float(gain[index]), float(stage_noise_array[index]))
+             for name, gain, stage_noise_array in zip(model.STAGES, ac_gains, noise)]
+            for index in range(runs["frequency"].size)]
+    (where["dir"] / "blocks.json").write_text(model.blocks_to_json(sides, band))
+    figures = model.model_figures(sides, band)
+
+    transistor_nf = worst_noise_figure(runs["frequency"], runs["inoise_rfout"])
+    transistor_s21 = float(np.min(20 * np.log10(np.abs(runs["s21"]))))
+    print(f"model_code = {picked.code}")
+    print(f"model_trim_gain_db = {model_gains[picked.code]:.4f}")
+    print(f"model_iip3_dbm = {figures.iip3_dbm:.4f}")
+    print(f"twotone_iip3_dbm = {amplifier.iip3_dbm:.4f}")
+    print(f"iip3_error_db = {abs(figures.iip3_dbm - amplifier.iip3_dbm):.4f}")
+    print(f"model_nf_db = {figures.nf_db:.4f}")
+    print(f"noise_nf_db = {transistor_nf:.4f}")
+    print(f"model_s21_db = {figures.s21_db:.4f}")
+    print(f"ac_s21_db = {transistor_s21:.4f}")
+    for name, block, stage_noise_array in zip(model.STAGES, blocks, noise):
+        print(f"{name}_gain_db = {20 * np.log10(min(block.gain.values())):.4f}")
+        print(f"{name}_iip3_mv = {min(block.iip3_v.values()) * 1e3:.4f}")
+        print(f"{name}_noise_nv = {np.sqrt(at(stage_noise_array, 2.44e9)) * 1e9:.4f}")
+
+
 BENCHES = {"sparam": sparam, "noise": noise, "tran": tran, "twotone": twotone, "vod": vod,
-           "loop": loop_bench, "code_sweep": code_sweep}
+           "loop": loop_bench, "code_sweep": code_sweep, "model": model_bench}
 CORES = {"loop": OPEN_CORE}
 
 

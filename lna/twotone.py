@@ -16,6 +16,13 @@ BIN_TOLERANCE = 1e-6
 
 
 @dataclass(frozen=True)
+class BlockTwoTone:
+    gain: dict
+    iip3_v: dict
+    input_v: dict
+
+
+@dataclass(frozen=True)
 class TwoToneResult:
     iip3_dbm: float
     iip3_lower_dbm: float
@@ -135,3 +142,35 @@ def tone_gain_db(time, voltage, frequency, pin_dbm, load=50.0,
     index = bin_index(frequency, record, points)
     powers = bin_powers(resample(time, voltage, settle, record, points), load)
     return float(watts_to_dbm(_clean_power(powers, index, "tone")) - pin_dbm)
+
+
+def block_two_tone(time, v_in, v_out, f1, f2, settle=SETTLE, record=RECORD, points=POINTS):
+    """Gain and input-referred IIP3 of one block from its input and output records.
+
+    Per side, the gain is taken at the tone next to the product, and the IIP3 is the peak
+    input amplitude A = a_in sqrt(a_out / a_im3) at which the product would reach that tone."""
+    time = np.asarray(time, dtype=float)
+    v_in = np.asarray(v_in, dtype=float)
+    v_out = np.asarray(v_out, dtype=float)
+    low, high = sorted((f1, f2))
+    if low == high:
+        raise MeasurementError("the two tones are at one frequency")
+    products = {"lower": (low, 2 * low - high), "upper": (high, 2 * high - low)}
+
+    _check_record(time, v_in, settle, record, high)
+    _check_record(time, v_out, settle, record, products["upper"][1])
+    unit_in = bin_powers(resample(time, v_in, settle, record, points), 1.0)
+    unit_out = bin_powers(resample(time, v_out, settle, record, points), 1.0)
+
+    def amplitude(powers, frequency, label):
+        return float(np.sqrt(2 * _clean_power(powers, bin_index(frequency, record, points), label)))
+
+    gain, iip3_v, input_v = {}, {}, {}
+    for side, (tone, product) in products.items():
+        tone_in = amplitude(unit_in, tone, "input tone")
+        tone_out = amplitude(unit_out, tone, "output tone")
+        im3_out = amplitude(unit_out, product, "IM3 product")
+        gain[side] = tone_out / tone_in
+        iip3_v[side] = tone_in * np.sqrt(tone_out / im3_out)
+        input_v[side] = tone_in
+    return BlockTwoTone(gain=gain, iip3_v=iip3_v, input_v=input_v)
