@@ -403,18 +403,34 @@ def model_transient_control(where, power, drives):
     return "".join(lines)
 
 
+def measured_code(choice):
+    """The trimmed code, or the bench parameter code of a recorded sweep (same die)."""
+    text = os.environ.get("SIGNOFF_CODE")
+    if text is None:
+        return choice.code
+    try:
+        code = int(float(text))
+    except ValueError:
+        raise MeasurementError(f"code {text!r} is not a number") from None
+    if code not in search.CODES or code != float(text):
+        raise MeasurementError(f"code {text!r} is not a trim code")
+    return code
+
+
 def model_bench(where, choice):
     power = input_power_dbm()
+    code = measured_code(choice)
+    print(f"measured_code = {code}")
     log = run_deck(where["dir"], "model_ac", measurement_deck(
-        where, choice.code, model_small_signal_control(where, choice.code), extra=BLOCK_DRIVES))
+        where, choice.code, model_small_signal_control(where, code), extra=BLOCK_DRIVES))
     check_same_die(where, log, choice)
     picked, model_gains = model_trim(log)
     runs = band_runs(where["dir"])
     noise, ac_gains = stage_noise(runs)
 
     log = run_deck(where["dir"], "model_tran", measurement_deck(
-        where, choice.code, model_transient_control(where, power, block_drives(runs, power)),
-        extra=BLOCK_DRIVES))
+        where, choice.code, f"alterparam code={code}\n"
+        + model_transient_control(where, power, block_drives(runs, power)), extra=BLOCK_DRIVES))
     check_same_die(where, log, choice)
     time, (emf, d1, o2, rfout) = read_wrdata(where["dir"] / "tran_amplifier.txt", 4)
     amplifier = two_tone_iip3(time, rfout, *TONES, power, load=50.0, settle=SETTLE, record=RECORD)
