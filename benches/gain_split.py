@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from lna import model  # noqa: E402
 from lna.errors import MeasurementError  # noqa: E402
+from lna.ngspice import values_from_log  # noqa: E402
 
 SHIFTS_DB = np.arange(-6.0, 6.01, 1.0)
 LIMITS = {"iip3_dbm": -10.0, "nf_db": 4.5, "s21_db": 11.0}
@@ -55,7 +56,42 @@ def edge(blocks, figure, limit, low, high):
     return (low + high) / 2
 
 
+def run_figures(folder):
+    log = pathlib.Path(folder) / "command.log"
+    if not log.is_file():
+        raise MeasurementError(f"{folder}: no command log")
+    return values_from_log(log.read_text(errors="replace"),
+                           ("stage1_gain_db", "stage2_gain_db", "twotone_iip3_dbm", "noise_nf_db",
+                            "code"))
+
+
+def check(base, shifted):
+    """Transistor runs with the gain moved, against the model of the unmoved design."""
+    blocks = load(pathlib.Path(base) / "blocks.json")
+    reference = run_figures(base)
+    design = reference["twotone_iip3_dbm"] - reference["noise_nf_db"]
+    print("Transistor runs with R_P and R_L2 rescaled, against the model of the design run.")
+    print(f"{'run':>14} {'shift':>6} {'S1+S2':>6} {'code':>4} {'IIP3':>8} {'NF':>6} "
+          f"{'merit':>7} {'change':>7} {'model change':>12}")
+    for folder in [base, *shifted]:
+        figures = run_figures(folder)
+        shift = figures["stage1_gain_db"] - reference["stage1_gain_db"]
+        total = figures["stage1_gain_db"] + figures["stage2_gain_db"]
+        merit_db = figures["twotone_iip3_dbm"] - figures["noise_nf_db"]
+        predicted = merit(blocks, shift) - merit(blocks, 0.0)
+        print(f"{pathlib.Path(folder).parent.parent.parent.name:>14} {shift:6.2f} "
+              f"{total:6.2f} {figures['code']:4.0f} {figures['twotone_iip3_dbm']:8.3f} "
+              f"{figures['noise_nf_db']:6.3f} {merit_db:7.3f} {merit_db - design:7.3f} "
+              f"{predicted:12.3f}")
+    return 0
+
+
 def main(argv):
+    if len(argv) > 1 and argv[1] == "--check":
+        if len(argv) < 4:
+            print("usage: gain_split.py --check BASE_RUN SHIFTED_RUN...", file=sys.stderr)
+            return 2
+        return check(argv[2], argv[3:])
     parser = argparse.ArgumentParser()
     parser.add_argument("typical", help="blocks.json of the typical corner")
     parser.add_argument("worst", nargs="+", metavar="CORNER=PATH",
