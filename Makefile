@@ -214,3 +214,13 @@ s21-mismatch: extracted
 	   signoff sim signoff/lna.toml sparam --corner ss_hot_bcs --samples 20 --out build/s21-mismatch 2>&1 \
 	     | grep -v '^Not a sign-off' || true; } > $(RUNS)/s21_mismatch_ss_hot_bcs.txt
 	@cat $(RUNS)/s21_mismatch_ss_hot_bcs.txt
+
+# Datasheet plots of the extracted leaves at tt, and IIP3 against code from a code-sweep record
+IIP3_RECORD ?= $(RUNS)/iip3_by_code.txt
+
+.PHONY: datasheet-plots
+
+datasheet-plots: extracted
+	@mkdir -p $(RUNS) doc/datasheet
+	@commit=$$(git describe --always --dirty); \
+	$(PYTHON) benches/datasheet_plots.py --commit $$commit --iip3-record $(IIP3_RECORD)
