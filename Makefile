@@ -275,3 +275,13 @@ gain-split: extracted
 	    $$(for shift in $$optimum $(SPLIT_SHIFTS); do echo $(SPLIT)/shift_$$shift/spec/model/tt; done) 2>&1; \
 	} > $(RUNS)/gain_split.txt
 	@cat $(RUNS)/gain_split.txt
+
+# Datasheet plots of the extracted leaves at tt, and IIP3 against code from a code-sweep record
+IIP3_RECORD ?= $(RUNS)/iip3_by_code.txt
+
+.PHONY: datasheet-plots
+
+datasheet-plots: extracted
+	@mkdir -p $(RUNS) doc/datasheet
+	@commit=$$(git describe --always --dirty); \
+	$(PYTHON) benches/datasheet_plots.py --commit $$commit --iip3-record $(IIP3_RECORD)
