@@ -276,8 +276,8 @@ gain-split: extracted
 	} > $(RUNS)/gain_split.txt
 	@cat $(RUNS)/gain_split.txt
 
-# Datasheet plots of the extracted leaves at tt, and IIP3 against code from a code-sweep record
-IIP3_RECORD ?= $(RUNS)/iip3_by_code.txt
+# Datasheet plots of the extracted leaves at tt, and IIP3 against code from the model-codes record
+IIP3_RECORD ?= $(RUNS)/model_iip3_by_code.txt
 
 .PHONY: datasheet-plots
 
