@@ -23,4 +23,6 @@ The bias and start-up arrays went from a unit of 0.3 by 8 um to one of 0.6 by 8 
 
 ## V_od without a device probe
 
-Magic renumbers the devices of an extracted leaf, so the vod bench can no longer read M1's threshold. It now takes V_od as 2 I_D / g_m, with g_m from M1's current against va over a sweep of I_REF of plus and minus 5 percent at each temperature. This figure carries the temperature dependence of the mobility and of velocity saturation, which V_GS minus V_th does not. On the schematic at tt it moved from 270 mV at -40 C to 318 mV at 85 C (8.4 percent), where V_GS minus V_th moved 0.77 percent (`signoff sim signoff/lna.toml vod --corner tt` on commit efc84bb). The own row keeps its 3 percent bound and stands open in signoff/pending with its figure.
+Magic renumbers the devices of an extracted leaf, so the vod bench could no longer read M1's threshold by the schematic name. For a while it took V_od as 2 I_D / g_m, with g_m from M1's current against va over a sweep of I_REF of plus and minus 5 percent at each temperature. That figure carries the temperature dependence of the mobility and of velocity saturation, which the replica does not hold and V_GS minus V_th does not contain. On the schematic at tt it moved from 270 mV at -40 C to 318 mV at 85 C (8.4 percent), where V_GS minus V_th moved 0.77 percent (`signoff sim signoff/lna.toml vod --corner tt` on commit efc84bb), so the own row was missed with 9.19 percent on the extracted leaves (run E1).
+
+The fix is to find M1 in the netlist that is simulated, not by its name. The bench reads lna_stage1 in `$SIGNOFF_NETLIST` and takes the one NMOS whose gate is the net gate and one of whose ends is s1; it stops unless exactly one matches (`tests/test_vod_device.py`). V_GS minus V_th is read from that device again, and 2 I_D / g_m is printed beside it as `vod_gm_drift_pct`. On the extracted leaves the row now reads 1.69 percent worst (ss_hot_bcs) and 0.98 percent at tt, with 2 I_D / g_m at 7.9 to 9.2 percent (`signoff sim signoff/lna.toml vod` at all seven corners on commit 15e0a50).
