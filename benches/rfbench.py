@@ -204,34 +204,64 @@ def code_sweep(where, choice):
         print(f"search_gain_db_code{code} = {choice.figures[code].gain_db:.4f}")
 
 
-def vod(where, choice):
-    """M1's overdrive, 2 I_D / g_m, at -40, 27 and 85 C at the corner's supply, code held.
+def stage1_input_device(netlist):
+    """Instance name of M1 in lna_stage1 of the simulated netlist, found by its nets: the NMOS
+    whose gate is the net gate and one of whose ends is s1."""
+    text = pathlib.Path(netlist).read_text(errors="replace")
+    inside, found = False, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "lna_stage1"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and len(words) > 5 and words[5] == "sg13_lv_nmos" \
+                and words[2] == "gate" and "s1" in (words[1], words[3]):
+            found.append(words[0])
+    if len(found) != 1:
+        raise MeasurementError(f"{netlist}: expected one M1 in lna_stage1, found {found or 'none'}")
+    return f"@n.{search.TOP}.xcore.xstage1.{found[0].lower()}.nsg13_lv_nmos"
 
-    g_m is the slope of M1's current against va over a narrow sweep of I_REF, so no
-    device inside the extracted stage is probed."""
+
+def vod(where, choice):
+    """M1's overdrive V_GS - V_th at -40, 27 and 85 C at the corner's supply, code held.
+
+    M1 is found by its nets, because an extracted leaf names its devices afresh. 2 I_D / g_m,
+    from the slope of M1's current against va over a narrow sweep of I_REF, is printed
+    beside it."""
+    device = stage1_input_device(where["netlist"])
     temperatures = {"cold": -40, "room": 27, "hot": 85}
     low, high = search.IREF * (1 - VOD_SPAN), search.IREF * (1 + VOD_SPAN)
     control = ""
     for name, temperature in temperatures.items():
         control += (f"alterparam vsup={where['vdd']}\nreset\noption temp={temperature}\nop\n"
+                    f"let vod_{name} = v({search.GATE_NODE}) - v({search.SOURCE_NODE}) - {device}[vth]\n"
                     f"let vod_va_{name} = v({search.VA_NODE})\n"
                     f"let vod_id_{name} = {search.M1_CURRENT}\n"
-                    f"print vod_va_{name} vod_id_{name}\n"
+                    f"print vod_{name} vod_va_{name} vod_id_{name}\n"
                     f"dc Iref {low:.4g} {high:.4g} {(high - low) / VOD_STEPS:.4g}\n"
                     f"wrdata vod_{name}.txt v({search.VA_NODE}) {search.M1_CURRENT}\n")
     log = run_deck(where["dir"], "vod", measurement_deck(where, choice.code, control))
     check_same_die(where, log, choice)
-    printed = values_from_log(log, [f"vod_{kind}_{name}" for name in temperatures
-                                    for kind in ("va", "id")])
-    overdrive = {}
+    printed = values_from_log(log, [f"vod_{kind}{name}" for name in temperatures
+                                    for kind in ("", "va_", "id_")])
+    overdrive, slope_overdrive = {}, {}
     for name in temperatures:
+        overdrive[name] = printed[f"vod_{name}"]
         _, (va, current) = read_wrdata(where["dir"] / f"vod_{name}.txt", 2)
         order = np.argsort(va)
         fit = taylor_coefficients(va[order], current[order], printed[f"vod_va_{name}"], degree=3)
-        overdrive[name] = 2 * printed[f"vod_id_{name}"] / fit.c1
+        slope_overdrive[name] = 2 * printed[f"vod_id_{name}"] / fit.c1
         print(f"vod_{name}_mv = {overdrive[name] * 1e3:.3f}")
-    drift = max(abs(overdrive[name] / overdrive["room"] - 1) for name in ("cold", "hot"))
-    print(f"vod_drift_pct = {drift * 100:.3f}")
+        print(f"vod_gm_{name}_mv = {slope_overdrive[name] * 1e3:.3f}")
+
+    def drift(values):
+        return max(abs(values[name] / values["room"] - 1) for name in ("cold", "hot")) * 100
+
+    print(f"vod_drift_pct = {drift(overdrive):.3f}")
+    print(f"vod_gm_drift_pct = {drift(slope_overdrive):.3f}")
 
 
 def injection(voltage, current):
