@@ -17,7 +17,7 @@ FIGURES = ("code", "measured_code", "model_code", "model_iip3_dbm", "twotone_iip
 
 def sort_key(folder):
     # corner first, then the swept value as a number
-    match = re.match(r"(.*?)_(\w+?)_(-?[\d.]+)$", folder.name)
+    match = re.match(r"^(.*)_([a-z]+)_(-?[\d.]+)$", folder.name)
     if match:
         return match.group(1), float(match.group(3))
     return folder.name, 0.0

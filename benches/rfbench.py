@@ -189,21 +189,6 @@ def twotone(where, choice):
     print(f"im3_lower_dbm = {result.im3_dbm[0]:.4f}")
 
 
-def code_sweep(where, choice):
-    """Two-tone IIP3 and gain at every code on the searched die, beside the search's gain."""
-    power = input_power_dbm()
-    control = "".join(f"alterparam code={code}\n"
-                      + transient_control(where, two_tones(power), TWO_TONE_STOP, f"tran_{code}.txt")
-                      for code in search.CODES)
-    log = run_deck(where["dir"], "code_sweep", measurement_deck(where, choice.code, control))
-    check_same_die(where, log, choice)
-    for code in search.CODES:
-        result = two_tone_result(where["dir"] / f"tran_{code}.txt", power)
-        print(f"iip3_dbm_code{code} = {result.iip3_dbm:.4f}")
-        print(f"gain_db_code{code} = {result.gain_db:.4f}")
-        print(f"search_gain_db_code{code} = {choice.figures[code].gain_db:.4f}")
-
-
 def stage1_input_device(netlist):
     """Instance name of M1 in lna_stage1 of the simulated netlist, found by its nets: the NMOS
     whose gate is the net gate and one of whose ends is s1."""
@@ -499,7 +484,7 @@ def model_bench(where, choice):
 
 
 BENCHES = {"sparam": sparam, "noise": noise, "tran": tran, "twotone": twotone, "vod": vod,
-           "loop": loop_bench, "code_sweep": code_sweep, "model": model_bench}
+           "loop": loop_bench, "model": model_bench}
 CORES = {"loop": OPEN_CORE}
 
 

@@ -15,7 +15,7 @@ IIP3 at this corner is set at the output, not in stage 1. We read the tones and 
 
 One code up raised M3 from 6.1 to 7.5 mA, so o2 fell from 0.69 to 0.60 V while M3's saturation voltage rose from 0.25 to 0.27 V, and the follower's sink lost 0.04 V of room. Over the dice, IIP3 plus gain (the output intercept) stayed within 5.5 to 6.2 dBm, so a die's IIP3 followed its gain: the two worst dice had 15.6 to 15.7 dB of gain at 85 C, the best 14.3 dB. The gm/I_D target holds M1's overdrive, but the gain also moves with the load resistors (R_P and R_L2 are 10 to 14 percent high at wcs) and with the stage 2 and follower copies, which the trim never saw. The nominal die sat near a tie of codes 2 and 3, so most dice with a little more gain also took the higher code.
 
-`make code-sweep` (doc/runs/iip3_by_code.txt) gives IIP3 and gain at every code of the nominal die at each corner. It shows the same trend at every corner: one code above the trimmed one, IIP3 falls 0.5 to 1.8 dB while the gain rises 1.1 to 1.7 dB.
+A sweep of every code of the nominal die at each corner showed the same trend everywhere. On the schematic, one code above the trimmed one, IIP3 fell 0.5 to 1.8 dB while the gain rose 1.1 to 1.7 dB. On the extracted leaves (`make model-codes`, doc/runs/model_iip3_by_code.txt, which also gives the model at each code) IIP3 falls 1.0 to 2.0 dB while S21 rises 0.9 to 1.6 dB, the most at ff_hot_wcs.
 
 ## Attempts
 | attempt | trim figure | ff_hot_wcs, 20 dice | tt, 20 dice | lowest S21 |
