@@ -201,7 +201,9 @@ extracted, and run C1 is ``signoff run signoff/lna_core.toml`` on commit ce52238
        wires.
      - serious
      - The leaves drawn by hand in xschem with wires, and the generators retired.
-     - Not done yet, listed in signoff/pending. The new leaf lna_decap is drawn with wires.
+     - Done. The six leaf schematics are drawn with wires, and their netlists equal the
+       generated ones device by device (``doc/runs/schematic_redraw.txt``). LVS of the core
+       against them matches (``signoff run signoff/lna_core.toml``).
    * - S6
      - At ff_hot_wcs, 2 of 20 mismatch dice fell below -10 dBm, because each code up costs 2 dB
        of IIP3 there and the dice with more gain took the higher code.
@@ -210,7 +212,8 @@ extracted, and run C1 is ``signoff run signoff/lna_core.toml`` on commit ce52238
        die's at code 4, among codes up to the gain's peak (doc/notes/rf-iip3-mismatch-hot-wcs.md).
      - The case held with the package and the old trim: -10.21 dBm worst. Row iip3_mismatch in the
        sign-off run: -8.35 dBm worst at ff_hot_wcs (codes 1 to 3) and -8.00 dBm at tt.
-       ``make code-sweep`` records IIP3 and gain at every code and corner.
+       ``make model-codes`` records the two-tone and model IIP3 at every code and corner
+       (``doc/runs/model_iip3_by_code.txt``).
    * - S-m1
      - ss_hot_bcs trims near the top of the range, so mismatch dice can run out of codes.
      - minor
@@ -247,8 +250,10 @@ extracted, and run C1 is ``signoff run signoff/lna_core.toml`` on commit ce52238
        the coils.
      - ``signoff/lna_core.toml`` plants the start-up pull-up M_ZP at L = 1 um in the schematic
        and the layout script together, so LVS matches and the core start-up row fails, and a
-       via left out of stage 2's layout, which LVS refuses. Both are caught in run C1. The
-       fault that moves a model figure waits for the model (signoff/pending).
+       via left out of stage 2's layout, which LVS refuses. Both are caught in run C1.
+       ``signoff/lna.toml`` plants the follower's sink M5 at L = 0.13 um in the buffer, a
+       schematic-only cell, which moves the model's IIP3 by about 5 dB and fails the iip3 row
+       (``doc/runs/model_fault.txt``).
    * - S-m6
      - R_P2 and R_L2 are mostly rppd head resistance, and R_L2 carries 7 mA.
      - minor

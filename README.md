@@ -61,10 +61,10 @@ make test       # Python packages, netlists from xschem, the layout, then the py
 |---|---|---|
 | lna_stage1 | xschem, drawn | M1 (30 fingers of 5 um, L = 0.13 um) with Ls degeneration, M2 cascode, tank C_T and R_P (27.5 ohm rsil in series with 27.5 ohm rppd) with Ld, input DC block, gate feed and bias filter, Cex |
 | lna_stage2 | xschem, drawn | M3 (24 fingers of M1's finger, at M1's overdrive), load R_L2 (58 ohm rppd), coupling and gate feed |
-| lna_buffer | xschem | M4 follower (104 fingers, L = 0.13 um), M5 sink (104 fingers, L = 0.26 um, 52 times the bias diode), 6 pF output coupling |
+| lna_buffer | xschem, schematic only | M4 follower (104 fingers, L = 0.13 um), M5 sink (104 fingers, L = 0.26 um, 52 times the bias diode), 6 pF output coupling |
 | lna_bias | xschem, drawn | replicas M_A (2 fingers) and M_B (8 fingers), R_OD of rppd and rsil, two-stage OTA, trim DAC turned round by a PMOS mirror, VG2 replica M_C, VBN diode |
 | lna_startup | xschem, drawn | pulls the OTA output down while V_A is low, with a current copied from I_REF; holds the loop off without I_REF |
-| lna_decap | xschem drawn with wires, drawn | supply decoupling: 36 cap_cmim units of 30 by 30 um (49 pF) behind R_D, about 2 ohm of rsil |
+| lna_decap | xschem, drawn | supply decoupling: 36 cap_cmim units of 30 by 30 um (49 pF) behind R_D, about 2 ohm of rsil |
 | lna_core | SPICE, drawn | stage 1, stage 2, bias, start-up and one lna_decap on vdd |
 | lna_top | SPICE | core, buffer on its own pin vddb with its own lna_decap, and the three coils (Lg 7.8 nH, Ls 0.6 nH, Ld 1.95 nH, re-tuned after extraction) |
 | coil | SPICE | L in series with 2 pi 2.44 GHz L / 10, so Q = 10 at 2.44 GHz |
@@ -72,7 +72,7 @@ make test       # Python packages, netlists from xschem, the layout, then the py
 
 The loads are where the design departs most from a textbook LNA. IIP3 is set at the output, so it follows the gain ahead of o2, and an all-rsil load (+3100 ppm/K, 14 percent process spread) made the gain, and with it IIP3, swing by 7 dB over the corners. R_L2 is rppd, which hardly moves with temperature, and R_P is half rsil and half rppd, so its rise with temperature roughly offsets the fall of gm at constant overdrive instead of overshooting it. The notes in `doc/notes/` keep each design failure met on the way, with its cause and fix.
 
-Five of the schematics are still typed out by `xschem/generate_rf_cells.py` and `xschem/generate_bias_cells.py` from their size tables, so sizes are changed there, and they are to be redrawn with wires (open in `signoff/pending`). lna_decap is drawn by hand. Every device carries a short text with the reason for its size. The drawn leaves carry no wire-load estimates; their wiring comes from the extraction.
+Every leaf schematic is drawn by hand in xschem with wires, in the order the circuit reads, and every device carries a short text with the reason for its size. They replaced schematics that scripts had typed out as labelled grids, and their netlists are the same device by device (`doc/runs/schematic_redraw.txt`). The drawn leaves carry no wire-load estimates; their wiring comes from the extraction. The buffer, which has no layout, keeps a 30 fF estimate on the follower's source.
 
 ## Layout
 
@@ -120,7 +120,7 @@ We trim by gain because IIP3 is set at the output. At one corner, IIP3 plus gain
 
 | folder | holds |
 |---|---|
-| xschem/ | leaf schematics and their generators |
+| xschem/ | leaf schematics, drawn by hand |
 | layout/ | Magic scripts of the leaves and the core, the EXTBlock fix, the finger merge, the own layout rules, the core picture and the leaves' extraction configuration |
 | spice/ | lna_core, lna_top, coil, package |
 | benches/ | ngspice decks (power, startup), the command benches (sparam, noise, tran, twotone, vod, loop, and code_sweep outside CI), the loop bench's open core, the configurations and patches of the recorded runs |
