@@ -84,9 +84,18 @@ extracted, and run C1 is ``signoff run signoff/lna_core.toml`` on commit ce52238
      - The gain split of the Soorapanth and Lee paper, section IV, gives G1 near 2 dB and NF
        near 5.5 dB, over the noise row.
      - serious
-     - The split is constrained by the noise row at the worst corner.
-     - Planned: the split's calculation from the model's block figures. The model is not built
-       yet, so this has not run.
+     - The split is taken at the model's optimum of IIP3 minus NF, within the noise row at the
+       worst corner.
+     - ``make gain-split`` (``doc/runs/gain_split.txt``, commit ffdeffd) moves gain between
+       stage 1 and stage 2 on the model at constant total gain, each stage's output IIP3 and
+       input noise held. On the extracted leaves at tt IIP3 minus NF peaks 0.22 dB below the
+       built stage 1 gain and only 0.001 dB above the design, a flat optimum. NF reaches the
+       4.5 dB row 7.5 dB below the built split (ss_hot_bcs) and IIP3 the -10 dBm row 7.8 dB
+       above it (ss_cold). S21 does not bound the split, because the total gain is held.
+       Transistor runs on the schematic at tt with R_P and R_L2 rescaled: at the optimum the
+       merit moved -0.015 dB (model -0.001 dB). At +2.3 dB it rose 0.19 dB where the model gave
+       -0.06 dB, because a smaller R_L2 also gives o2 more DC room, which the model holds fixed.
+       At -2.5 dB the total gain fell 1.2 dB, the trim took code 6, and IIP3 fell 3.9 dB.
    * - 9
      - ff_cold and the bcs corners need 1.21 to 1.24 I_REF and replica mismatch adds 5.7 percent
        of V_od per sigma, beyond a 0.825 to 1.175 range.
