@@ -19,30 +19,48 @@ louver-front is a two-stage CMOS low-noise amplifier for a 2.4 GHz receiver on I
 
 ## Results
 
-Only the sign-off command's last line counts: **only SIGNOFF PASS is signed off**. The figures below are worst over the corners. The schematic column is run R4, the schematic in its package with estimated wire loads. The extracted column is run E1, in which stage 1, stage 2, the bias, the start-up and the decoupling are simulated from Magic's extraction of their layouts (capacitance only, fingers merged), the buffer from its schematic, with the package and the coils re-tuned after extraction.
+Only the sign-off command's last line counts: **only SIGNOFF PASS is signed off**. The figures below are worst over the seven corners. The extracted column is run E2, in which stage 1, stage 2, the bias, the start-up and the decoupling are simulated from Magic's extraction of their layouts (capacitance only, fingers merged), the buffer from its schematic, with the package and the coils re-tuned after extraction. The schematic column is run S1, every leaf from its schematic with estimated wire loads. The model column is the cascade model of the same die, corner and code (the model bench of run E2). The datasheet is `doc/datasheet.md`.
 
-| row | limit | schematic, worst (R4) | extracted, worst (E1) | at (E1) | extracted, tt (E1) |
-|---|---|---|---|---|---|
-| S21, 2.40 to 2.48 GHz | at least 11 dB | 12.70 dB | 13.09 dB | ss_hot_bcs | 15.56 dB |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -12.23 dB | -14.32 dB | ff_cold | -25.36 dB |
-| Rollett K, 0.1 to 20 GHz, all eight codes | above 1 | 159 | 163 | ff_cold | 180 |
-| \|delta\|, 0.1 to 20 GHz, all eight codes | below 1 | 0.985 | 0.986 | ff_cold_wcs | 0.984 |
-| noise figure, .noise, source at 290 K | at most 4.5 dB (stretch 3 dB at tt) | 3.19 dB | 3.02 dB | ss_hot | 2.34 dB |
-| IIP3 per tone after trim | at least -10 dBm (stretch -7 dBm at tt) | -8.32 dBm | -8.65 dBm | ss_cold | -8.00 dBm, stretch missed |
-| IIP3 spread across corners | at most 3 dB | 1.40 dB | 1.36 dB | | |
-| IIP3 over 20 mismatch samples, each trimmed, at tt and ff_hot_wcs | at least -10 dBm | -8.35 dBm | -8.67 dBm | ff_hot_wcs sample 3 | |
-| supply power, idle, both pins | at most 36 mW at tt | 34.58 mW | | | 35.11 mW |
-| gain of a 2.44 GHz tone, transient, own bias | at least 11 dB | 12.73 dB | 13.11 dB | ss_hot_bcs | 15.53 dB |
-| M1 current 20 us after a supply ramp from 0 | at least 1 mA | 4.80 mA | 4.89 mA | ss_hot_bcs | 7.76 mA |
-| bias loop phase margin, double injection, codes 0, 7 and trimmed | at least 45 deg | 79.0 deg | 78.4 deg | ff_cold | 80.7 deg |
-| M1 overdrive at -40 and 85 C against 27 C (own row) | within 3 % | 1.41 % (V_GS - V_th) | 9.19 %, missed (2 I_D / g_m) | ss_hot | 8.70 % |
-| model IIP3 against the transistors | within 2 dB | not built | not built | | |
+| row | limit | schematic, worst (S1) | extracted, worst (E2) | at (E2) | extracted, tt (E2) | model, worst (E2) |
+|---|---|---|---|---|---|---|
+| S21, 2.40 to 2.48 GHz | at least 11 dB | 12.43 dB | 13.09 dB | ss_hot_bcs | 15.56 dB | 13.08 dB |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -12.49 dB | -14.32 dB | ff_cold | -25.36 dB | |
+| Rollett K, 0.1 to 20 GHz, all eight codes | above 1 | 161 | 163 | ff_cold | 180 | |
+| \|delta\|, 0.1 to 20 GHz, all eight codes | below 1 | 0.985 | 0.986 | ff_cold_wcs | 0.984 | |
+| noise figure, .noise, source at 290 K | at most 4.5 dB (stretch 3 dB at tt) | 3.10 dB | 3.02 dB | ss_hot | 2.34 dB | 3.03 dB |
+| IIP3 per tone after trim | at least -10 dBm (stretch -7 dBm at tt) | -8.36 dBm (tt) | -8.65 dBm | ss_cold | -8.00 dBm, stretch missed | -8.22 dBm |
+| IIP3 spread across corners | at most 3 dB | 1.66 dB | 1.36 dB | | | |
+| IIP3 over 20 mismatch samples, each trimmed, at tt and ff_hot_wcs | at least -10 dBm | -8.54 dBm | -8.67 dBm | ff_hot_wcs sample 3 | | |
+| supply power, idle, both pins | at most 36 mW at tt | 33.64 mW | | | 35.11 mW | |
+| gain of a 2.44 GHz tone, transient, own bias | at least 11 dB | 12.45 dB | 13.10 dB | ss_hot_bcs | 15.53 dB | |
+| M1 current 20 us after a supply ramp from 0 | at least 1 mA | 4.63 mA | 4.89 mA | ss_hot_bcs | 7.76 mA | |
+| bias loop phase margin, double injection, codes 0, 7 and trimmed | at least 45 deg | 78.3 deg | 78.4 deg | ff_cold | 80.7 deg | |
+| M1 overdrive V_GS - V_th at -40 and 85 C against 27 C (own row) | within 3 % | 1.27 % | 1.69 % | ss_hot_bcs | 0.98 % | |
+| model IIP3 against the two-tone, same die and code | within 2 dB | 0.51 dB | 0.44 dB | ss_cold | 0.26 dB | |
 
-The drawn core alone (`signoff run signoff/lna_core.toml`, run C1) passes the kit's DRC, LVS against the leaves' schematics, and extraction. Its start-up row holds at its three corners with the core's coils and bond wire (7.76 mA at tt, 7.41 mA at ss_cold, 6.11 mA at ff_hot), and both planted faults are caught: a via left out of stage 2 fails LVS, and the start-up pull-up drawn at L = 1 um in the schematic and the layout alike leaves the core unbiased.
+Run E2 is `signoff run signoff/lna.toml` on commit 31c51e4, with the leaves built by `make extracted`. Its verdict was SIGNOFF PASS, with the stretch row iip3_typical printed as missed, and it took 14 minutes on 8 cores. Its planted fault, the follower's sink M5 drawn at L = 0.13 um, was caught by the iip3 row (-13.26 dBm at ss_cold, 6 of 7 corners below -10 dBm). Run S1 is `signoff sim signoff/lna.toml sparam noise tran twotone power startup loop vod model --schematic` on commit a9aeae7. signoff labels the amplifier's rows "on the schematic" because the buffer is a schematic; its inputs list the merged extractions, and its only note on views says that lna_buffer was simulated from its SPICE netlist. The trim picked codes 4, 3, 3, 7, 6, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs on the extracted leaves, and the model's own trim search picked the same codes from the block figures. One twotone run at tt takes 42 s on the schematic, 353 s with every finger a device, as Magic extracts them, and 69 s on the merged extraction (`make finger-split`, commit b0d8fcb). The model bench takes about 3 minutes a corner.
 
-Run R4 is `signoff run signoff/lna.toml` on commit 0c05a39. Run E1 is the same command on commit de5474f, with the leaves built by `make extracted`, and C1 is `signoff run signoff/lna_core.toml` on commit ce52238. Both verdicts were SIGNOFF OPEN. Every binding row is met on the extracted leaves; the model row, the own V_od row and the own layout-rule rows are open in `signoff/pending` with their reasons. signoff labels the amplifier's rows "on the schematic" because the buffer is still a schematic; its inputs list the merged extractions, and its only note on views says that lna_buffer was simulated from its SPICE netlist. The trim picked codes 4, 3, 3, 7, 6, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs on the extracted leaves. E1 took 7.5 minutes on 8 cores. The CI run of commit 9067cbf (`.ci/run` in a clean clone with an empty HOME, 9 minutes 17 seconds on 8 cores, 132 tests passed, both configurations SIGNOFF OPEN) gave every figure of E1 and C1 unchanged. One twotone run at tt takes 42 s on the schematic, 353 s with every finger a device, as Magic extracts them, and 69 s on the merged extraction (`make finger-split`, commit b0d8fcb).
+The drawn core alone (`signoff run signoff/lna_core.toml`, run C1 on commit ce52238) passes the kit's DRC, LVS against the leaves' schematics, and extraction. Its start-up row holds at its three corners with the core's coils and bond wire (7.76 mA at tt, 7.41 mA at ss_cold, 6.11 mA at ff_hot), and both planted faults are caught: a via left out of stage 2 fails LVS, and the start-up pull-up drawn at L = 1 um in the schematic and the layout alike leaves the core unbiased. Its verdict is SIGNOFF OPEN, because signoff refuses the figures of the project's own layout-rule bench (listed in `signoff/pending` with the check that stands in).
 
-Runs outside CI, each recorded in `doc/runs/` with its command and commit: the coil re-tune (`make coil-retune`), the twotone run time on schematic, finger-split and merged netlists (`make finger-split`), the crossings of the specification's ranges (`make crossings`, schematic, every binding row met at ss_cold, ss_cold_bcs, ss_hot_bcs, ss_hot_hv, ff_hot_bcs and ff_hot_wcs), IIP3 and gain at every code and corner (`make code-sweep`), S21 over 20 mismatch samples at ss_hot_bcs (`make s21-mismatch`, 11.47 dB lowest), the package without decoupling (`make package-cases`) and the follower's room at ss_cold (`make follower-room`, IM3 rising 3.01 dB per dB from -36 to -30 dBm). These were made on the schematic before the layout, except the first two. The make targets now simulate the extracted leaves, and those five records have not been made again on them.
+CI_RUN_SENTENCE
+
+Runs outside CI, each recorded in `doc/runs/` with its command and commit:
+
+| make target | record | what it shows |
+|---|---|---|
+| model-codes | model_iip3_by_code.txt | two-tone and model IIP3 at every code of the die trimmed at each corner (commit 7505fd4); the model is within 0.44 dB at the trimmed codes and up to 3.2 dB off at codes far from them |
+| model-temperature | model_iip3_by_temperature.txt | IIP3 at tt from -40 to 85 C with the code held: -8.04 to -7.57 dBm on transistors, the model within 0.44 dB (commit ffdeffd) |
+| gain-split | gain_split.txt | the split of gain between stage 1 and stage 2 on the model, and transistor runs at its optimum and 2.5 dB either side (commit ffdeffd, see the Model section) |
+| model-fault | model_fault.txt | the model and the two-tone with and without the planted buffer fault (commit ffdeffd) |
+| datasheet-plots | datasheet_plots.txt | the datasheet's plots and S22 (commit a9aeae7) |
+| coil-retune | coil_retune.txt | Lg and Ld re-tuned once on the extracted leaves |
+| finger-split | finger_split_twotone.txt | twotone run time on schematic, finger-split and merged netlists |
+| crossings | crossings.txt | OTHER_RUNS |
+| s21-mismatch | s21_mismatch_ss_hot_bcs.txt | S21 over 20 mismatch samples at ss_hot_bcs |
+| package-cases | package_no_decoupling.txt | the package without on-chip decoupling |
+| follower-room | follower_room.txt | IM3 against input power at ss_cold |
+
+The schematic redraw was checked once against the generated netlists it replaced (`doc/runs/schematic_redraw.txt`, every device identical).
 
 ## Getting started
 
@@ -116,6 +134,12 @@ The code is chosen on the die that is then measured. The command benches (`bench
 
 We trim by gain because IIP3 is set at the output. At one corner, IIP3 plus gain changes little from die to die (0.7 dB over the ff_hot_wcs samples), so a die with more gain has less IIP3, and the gain moves with the load resistors and with the copies of the bias in stage 2 and the follower, which M1's gm/I_D never sees (`doc/notes/rf-iip3-mismatch-hot-wcs.md`). The replica loop still holds M1's overdrive over supply and temperature with the code held. Codes past the gain's peak are left out because there o2 runs out of room and the gain falls back. M1's gm/I_D and the predicted stage 1 IIP3 (from c1, c3 and the measured match gain) are printed as checks. At ss_hot_bcs the target is out of reach, so that corner takes code 7 and is flagged. The measurement then repeats the search's operating point for the chosen code and stops unless V_A and M1's current agree to 0.1 mV and 0.1 percent, and only then moves to the corner's own supply and temperature.
 
+## Model
+
+`lna/model.py` cascades stage 1 (from the source EMF to d1), stage 2 (d1 to o2) and the buffer (o2 to rfout). Each stage has its voltage gain, its IIP3 as a tone amplitude at its own input, and its own noise referred to its input, all taken by the model bench (`benches/rfbench.py model`) from block benches at the same corner and code on the extracted leaves, in the package. Stage 1 is driven from 50 ohm through Lg, and stage 2 and the buffer by tone currents into d1 and o2, so each sees the impedance that feeds it in the amplifier and is loaded by the next stage. IIP3 follows the Soorapanth and Lee paper, section III, equation (12), noise follows Friis with available gains, and S21 is twice the product of the gains. The bench prints the model beside the two-tone, `.noise` and AC figures of the same die, and the row model_iip3 holds the IIP3 difference to 2 dB. The model also runs its own trim search from the block gains. `doc/notes/model-bench.md` has the details.
+
+The gain split was checked on the model (`make gain-split`). Moving gain between stage 1 and stage 2 at constant total gain, with each stage's output IIP3 and input noise held, IIP3 minus NF at tt peaks 0.22 dB below the built stage 1 gain, only 0.001 dB better than the design. The noise row at ss_hot_bcs bounds the split 7.5 dB below the built one, and the IIP3 row at ss_cold 7.8 dB above it. A transistor run on the schematic at the optimum moved IIP3 minus NF by -0.015 dB (model -0.001 dB). Runs 2.5 dB either side show where the model's assumption ends: a smaller R_L2 also gives o2 more DC room, so at +2.3 dB the transistors gained 0.19 dB, and at -2.5 dB the lost gain pushed the trim to code 6 and IIP3 fell 3.9 dB.
+
 ## Files
 
 | folder | holds |
@@ -123,8 +147,8 @@ We trim by gain because IIP3 is set at the output. At one corner, IIP3 plus gain
 | xschem/ | leaf schematics, drawn by hand |
 | layout/ | Magic scripts of the leaves and the core, the EXTBlock fix, the finger merge, the own layout rules, the core picture and the leaves' extraction configuration |
 | spice/ | lna_core, lna_top, coil, package |
-| benches/ | ngspice decks (power, startup), the command benches (sparam, noise, tran, twotone, vod, loop, and code_sweep outside CI), the loop bench's open core, the configurations and patches of the recorded runs |
-| lna/ | measurement code: readers, two-tone IIP3, Taylor coefficients, trim choice and search, S-parameters, noise figure, loop gain by double injection |
+| benches/ | ngspice decks (power, startup), the command benches (sparam, noise, tran, twotone, vod, loop, model), the loop bench's open core, the scripts and patches of the recorded runs (gain split, model records, datasheet plots, netlist comparison) |
+| lna/ | measurement code: readers, two-tone IIP3 of the amplifier and of a block, Taylor coefficients, trim choice and search, S-parameters, noise figure, loop gain by double injection, and the cascade model |
 | tests/ | pytest tests and the inputs they read (tests/cases) |
 | signoff/ | the configuration, the locked limits (the amplifier's and the drawn core's) and the pending list |
-| doc/ | design review table, design notes and recorded runs |
+| doc/ | datasheet and its plots, design review table, design notes and recorded runs |
