@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Copies of the schematic netlists with gain moved between stage 1 and stage 2.
-
-Stage 1's gain follows the tank's resistance at d1 and stage 2's the load at o2, so R_P
-(both parts) and R_L2 are rescaled to move the node resistances by the shift, using the
-node impedances that the model bench measured with its Norton drives."""
+"""Copies of the schematic netlists with gain moved between stage 1 and stage 2."""
 
 import pathlib
 import re
@@ -76,7 +72,10 @@ def rescale(path, names, factor):
 
 def scale_for(node, part, ratio):
     """Factor on a resistor `part` in parallel with the rest of a node of resistance `node`
-    that moves the node to node * ratio."""
+    that moves the node to node * ratio.
+
+    Stage 1's gain follows the tank's resistance at d1 and stage 2's the load at o2, as the
+    model bench measures them with its Norton drives."""
     rest = 1 / (1 / node - 1 / part)
     target = node * ratio
     if target >= rest:

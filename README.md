@@ -38,7 +38,7 @@ Only the sign-off command's last line counts: **only SIGNOFF PASS is signed off*
 | M1 overdrive V_GS - V_th at -40 and 85 C against 27 C (own row) | within 3 % | 1.27 % | 1.69 % | ss_hot_bcs | 0.98 % | |
 | model IIP3 against the two-tone, same die and code | within 2 dB | 0.51 dB | 0.44 dB | ss_cold | 0.26 dB | |
 
-Run E2 is `signoff run signoff/lna.toml` on commit 31c51e4, with the leaves built by `make extracted`. Its verdict was SIGNOFF PASS, with the stretch row iip3_typical printed as missed, and it took 14 minutes on 8 cores. Its planted fault, the follower's sink M5 drawn at L = 0.13 um, was caught by the iip3 row (-13.26 dBm at ss_cold, 6 of 7 corners below -10 dBm). Run S1 is `signoff sim signoff/lna.toml sparam noise tran twotone power startup loop vod model --schematic` on commit a9aeae7. signoff labels the amplifier's rows "on the schematic" because the buffer is a schematic; its inputs list the merged extractions, and its only note on views says that lna_buffer was simulated from its SPICE netlist. The trim picked codes 4, 3, 3, 7, 6, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs on the extracted leaves, and the model's own trim search picked the same codes from the block figures. One twotone run at tt takes 42 s on the schematic, 353 s with every finger a device, as Magic extracts them, and 69 s on the merged extraction (`make finger-split`, commit b0d8fcb). The model bench takes about 3 minutes a corner.
+Run E2 is `signoff run signoff/lna.toml` on commit 31c51e4, with the leaves built by `make extracted`. Its verdict was SIGNOFF PASS, with the stretch row iip3_typical printed as missed, and it took 14 minutes on 8 cores. Its planted fault, the follower's sink M5 drawn at L = 0.13 um, was caught by the iip3 row (-13.26 dBm at ss_cold, 6 of 7 corners below -10 dBm). Run S1 is `signoff sim signoff/lna.toml sparam noise tran twotone power startup loop vod model --schematic` on commit a9aeae7. signoff labels the amplifier's rows "on the schematic" because the buffer is a schematic; its inputs list the merged extractions, and its only note on views says that lna_buffer was simulated from its SPICE netlist. On the schematic the typical die trims to code 5, because the trim target was frozen on the extracted leaves, so the schematic's tt figures are those of code 5. The trim picked codes 4, 3, 3, 7, 6, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs on the extracted leaves, and the model's own trim search picked the same codes from the block figures. One twotone run at tt takes 42 s on the schematic, 353 s with every finger a device, as Magic extracts them, and 69 s on the merged extraction (`make finger-split`, commit b0d8fcb). The model bench takes about 3 minutes a corner.
 
 The drawn core alone (`signoff run signoff/lna_core.toml`, run C1 on commit ce52238) passes the kit's DRC, LVS against the leaves' schematics, and extraction. Its start-up row holds at its three corners with the core's coils and bond wire (7.76 mA at tt, 7.41 mA at ss_cold, 6.11 mA at ff_hot), and both planted faults are caught: a via left out of stage 2 fails LVS, and the start-up pull-up drawn at L = 1 um in the schematic and the layout alike leaves the core unbiased. Its verdict is SIGNOFF OPEN, because signoff refuses the figures of the project's own layout-rule bench (listed in `signoff/pending` with the check that stands in).
 
@@ -71,7 +71,7 @@ make typical    # Python packages, netlists, layout, extraction, every bench onc
 make test       # Python packages, netlists from xschem, the layout, then the pytest tests
 ```
 
-`make layout` draws the core with Magic into `build/gds/`, and `make extracted` extracts each drawn leaf (`signoff extract layout/leaves.toml CELL`) and merges its fingers into `build/merged/`, the netlists that `signoff/lna.toml` simulates. `make signoff` runs both configurations: `signoff/lna.toml`, every row at every corner with the 20 mismatch samples at tt and ff_hot_wcs, in about 8 minutes on 8 cores, and `signoff/lna_core.toml`, the drawn core's DRC, LVS, extraction, start-up and planted faults, in under a minute. `.ci/run` installs what it needs, builds the netlists, the layout and the extractions, runs `make test` and the sign-off of every configuration in `signoff/`, and prints `signoff/pending`, the list of what is still open.
+`make layout` draws the core with Magic into `build/gds/`, and `make extracted` extracts each drawn leaf (`signoff extract layout/leaves.toml CELL`) and merges its fingers into `build/merged/`, the netlists that `signoff/lna.toml` simulates. `make signoff` runs both configurations: `signoff/lna.toml`, every row at every corner with the 20 mismatch samples at tt and ff_hot_wcs, the model bench and the planted buffer fault, in about 14 minutes on 8 cores (run E2), and `signoff/lna_core.toml`, the drawn core's DRC, LVS, extraction, start-up and planted faults, in under a minute. `.ci/run` installs what it needs, builds the netlists, the layout and the extractions, runs `make test` and the sign-off of every configuration in `signoff/`, and prints `signoff/pending`, the list of what is still open.
 
 ## Blocks
 
