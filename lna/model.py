@@ -55,8 +55,11 @@ def cascade_iip3_v(stages):
     """IIP3 amplitude at the first stage's input.
 
     Soorapanth and Lee, section III, equation (12), in voltages:
-    1/A^2 = 1/A1^2 + G1^2/A2^2 + G1^2 G2^2/A3^2. The third-order products of the stages
-    add in phase, so this is the lower bound of the cascade."""
+    1/A^2 = 1/A1^2 + G1^2/A2^2 + G1^2 G2^2/A3^2. The expression takes the third-order
+    products of the stages to add in phase. It leaves out the interaction between stages
+    (a stage's second-order product mixed again in the next); against the transistor
+    two-tone at the trimmed codes the cascade reads 0.09 to 0.44 dB high (run E2 of the
+    README)."""
     inverse_square = 0.0
     gain_ahead = 1.0
     for stage in _checked(stages):
