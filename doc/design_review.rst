@@ -167,10 +167,11 @@ extracted, and run C1 is ``signoff run signoff/lna_core.toml`` on commit ce52238
        (49 pF of cap_cmim units behind about 2 ohm of rsil, sized on K and on S21 at
        ss_hot_bcs). Every bench places lna_top in spice/package.spice (1 nH with 0.3 ohm on each
        supply pin, ground ideal).
-     - The case held: ``make package-cases`` (``doc/runs/package_no_decoupling.txt``) gives
-       K = -1.67 with one pin and no decoupling at tt, and K = 5.8 with two pins and none. The
-       sign-off run, with the package at every corner and over all eight codes: K 159 or more,
-       \|delta\| 0.985 or less, S21 12.70 dB or more.
+     - The case held: ``make package-cases`` (``doc/runs/package_no_decoupling.txt``, extracted
+       leaves, commit e01ad1e) gives K = -1.80 with one pin and no decoupling at tt, and
+       K = 2.82 with two pins and none, against 180 as built. The sign-off run, with the
+       package at every corner and over all eight codes: K 159 or more, \|delta\| 0.985 or
+       less, S21 12.70 dB or more.
    * - S2
      - A flat extracted core loses the net and device names the benches probe.
      - serious
@@ -276,7 +277,8 @@ extracted, and run C1 is ``signoff run signoff/lna_core.toml`` on commit ce52238
      - S22 is -2.45 dB and no row covers it.
      - minor
      - The datasheet states it.
-     - The datasheet is not written yet (signoff/pending).
+     - Done. The datasheet's Output match section gives S22 = -2.49 dB at tt, code 4, on the
+       extracted leaves (7.4 - j10.3 ohm, ``make datasheet-plots``, commit a9aeae7).
 
 The power-down pull-up is switched on only without I_REF (start-up cell, M_ZN to M_PU). The
 startup bench ramps the supply a second time with no reference current and prints M1's current and
@@ -288,11 +290,11 @@ the matched input to M1's gate-source; the two stretch rows pull the gain split 
 both met.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives
-against transistors) were run again with the package and the gain trim, outside CI, with ``make
-crossings`` on commit e20a511, whose tree differed from the commit only in documents and the
-Makefile: every bench but power at ss_cold, ss_cold_bcs, ss_hot_bcs,
-ss_hot_hv, ff_hot_bcs and ff_hot_wcs. Every binding row held there (``doc/runs/crossings.txt``).
-The lowest figures were S21 12.70 dB (ss_hot_bcs), IIP3 -8.32 dBm (ff_hot_wcs), NF 2.94 dB
-(ss_hot_bcs), K 156 (ss_hot_hv), start-up 4.53 mA (ss_cold_bcs) and phase margin 79.3 degrees
-(ss_cold_bcs). The stretch rows hold only at tt, so their misses printed at other corners judge
-nothing.
+against transistors) were run again with the package and the gain trim on the extracted leaves,
+outside CI, with ``make crossings`` on commit 19db63d: the sparam, noise, twotone, startup, loop,
+vod and model benches at ss_cold, ss_cold_bcs, ss_hot_bcs, ss_hot_hv, ff_hot_bcs and ff_hot_wcs.
+Every binding row held there (``doc/runs/crossings.txt``). The worst figures were S21 13.09 dB
+(ss_hot_bcs), IIP3 -8.65 dBm (ss_cold), NF 2.93 dB (ss_hot_bcs), K 159 (ss_hot_hv), start-up
+4.57 mA (ss_cold_bcs), phase margin 78.6 degrees (ss_cold_bcs), V_od drift 1.69 % (ss_cold_bcs
+and ss_hot_bcs), and the model was within 0.44 dB of the two-tone (ss_cold). The stretch rows
+hold only at tt, so their misses printed at other corners judge nothing.

@@ -55,10 +55,10 @@ Runs outside CI, each recorded in `doc/runs/` with its command and commit:
 | datasheet-plots | datasheet_plots.txt | the datasheet's plots and S22 (commit a9aeae7) |
 | coil-retune | coil_retune.txt | Lg and Ld re-tuned once on the extracted leaves |
 | finger-split | finger_split_twotone.txt | twotone run time on schematic, finger-split and merged netlists |
-| crossings | crossings.txt | OTHER_RUNS |
-| s21-mismatch | s21_mismatch_ss_hot_bcs.txt | S21 over 20 mismatch samples at ss_hot_bcs |
-| package-cases | package_no_decoupling.txt | the package without on-chip decoupling |
-| follower-room | follower_room.txt | IM3 against input power at ss_cold |
+| crossings | crossings.txt | the sparam, noise, twotone, startup, loop, vod and model benches at the specification's corner crossings ss_cold, ss_cold_bcs, ss_hot_bcs, ss_hot_hv, ff_hot_bcs and ff_hot_wcs on the extracted leaves (commit 19db63d): every binding row met, the model within 0.44 dB of the two-tone (0.44 dB at ss_cold), the stretch row iip3_typical printed missed at each of them (-8.65 dBm at ss_cold, -7.29 dBm at ss_hot_bcs) |
+| s21-mismatch | s21_mismatch_ss_hot_bcs.txt | S21 over 20 mismatch samples at ss_hot_bcs on the extracted leaves (commit e01ad1e): 12.45 to 13.84 dB, sigma 0.35 dB, against at least 11 dB |
+| package-cases | package_no_decoupling.txt | the package without on-chip decoupling at tt on the extracted leaves (commit e01ad1e): K = 180 as built, 2.82 with both decoupling cells left out, -1.80 with them left out and the buffer on the core's supply pin |
+| follower-room | follower_room.txt | IM3 against input power at ss_cold on the extracted leaves (commit 16c493f): IM3 rises from -75.97 to -57.77 dBm as the input rises 6 dB (3.03 dB/dB), so IIP3 holds at -8.49 and -8.65 dBm and the follower is not clipping |
 
 The schematic redraw was checked once against the generated netlists it replaced (`doc/runs/schematic_redraw.txt`, every device identical).
 
@@ -114,7 +114,7 @@ Matching follows the leaves: the replicas M_A and M_B are one common-centroid ro
 
 ## Supply and package
 
-Every bench feeds the amplifier from a board supply through `spice/package.spice`: a bond wire of 1 nH in series with 0.3 ohm on each of the two supply pins. The ground is taken as ideal, standing for several down-bonds and an exposed paddle. The buffer has its own supply pin, vddb, so its drain current does not flow through the core's bond wire, and each pin holds an lna_decap on the die. R_D damps the resonance of the bond wire with the 49 pF. It sits near 2 ohm, where K peaks, and a larger R_D costs S21 because the RF return current flows through it. With one supply pin and no decoupling the amplifier oscillates (K = -1.67 at tt, `doc/runs/package_no_decoupling.txt`). The package costs about 0.2 dB of S21 against an ideal supply.
+Every bench feeds the amplifier from a board supply through `spice/package.spice`: a bond wire of 1 nH in series with 0.3 ohm on each of the two supply pins. The ground is taken as ideal, standing for several down-bonds and an exposed paddle. The buffer has its own supply pin, vddb, so its drain current does not flow through the core's bond wire, and each pin holds an lna_decap on the die. R_D damps the resonance of the bond wire with the 49 pF. It sits near 2 ohm, where K peaks, and a larger R_D costs S21 because the RF return current flows through it. With one supply pin and no decoupling the amplifier is unstable (K = -1.80 at tt on the extracted leaves, `make package-cases`, commit e01ad1e, `doc/runs/package_no_decoupling.txt`). The package costs about 0.2 dB of S21 against an ideal supply.
 
 ## Ports of lna_top
 

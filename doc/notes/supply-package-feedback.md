@@ -19,4 +19,4 @@ The buffer has its own supply pin, vddb, for its drain and its gate feed. The co
 
 K peaks near 2 ohm, and S21 falls with R_D because R_D is what the RF return sees at 2.44 GHz. With 24 units K fell to 142 at tt, and 48 units gained 0.01 dB of S21, so 36 units (a 6 by 6 array) were kept. These runs were `signoff sim signoff/lna.toml sparam` on copies of the tree with R_D and the unit count edited in the netlist, on commit 01a9ee7 with the gm/I_D trim (codes 4 and 6). With the decoupling in place and the buffer on vddb, K is 159 or more at every corner and code in sign-off run R4.
 
-`make package-cases` keeps the failing cases on patched copies of the tree at tt (doc/runs/package_no_decoupling.txt): one supply pin with no decoupling (K = -1.67, |delta| = 1.02), and two pins with no decoupling, which is stable (K = 5.8) with K far closer to 1 than the design's 178. With the gain trim the search itself sees the gain that the supply feedback adds, so those copies trim to codes 2 and 5 where the design takes code 4.
+`make package-cases` keeps the failing cases on patched copies of the tree at tt (doc/runs/package_no_decoupling.txt). On the schematic leaves (commit 9e58b73) one supply pin with no decoupling gave K = -1.67 and |delta| = 1.02, and two pins with no decoupling were stable (K = 5.8) with K far closer to 1 than the design's 178. On the extracted leaves (commit e01ad1e) the same cases give K = -1.80 and K = 2.82, against 180 as built. With the gain trim the search itself sees the gain that the supply feedback adds, so those copies trim to codes 2 and 5 where the design takes code 4.
