@@ -8,7 +8,6 @@ import pathlib
 import re
 import subprocess
 import sys
-import tomllib
 
 import matplotlib
 
@@ -24,6 +23,7 @@ import rfbench  # noqa: E402
 from lna import kit, search  # noqa: E402
 from lna.bands import SIGNAL_BAND  # noqa: E402
 from lna.errors import MeasurementError  # noqa: E402
+from lna.limits import spec_limit  # noqa: E402
 from lna.ngspice import read_wrdata  # noqa: E402
 from lna.noise import noise_figure_db, worst_noise_figure  # noqa: E402
 from lna.sparam import sparameter_figures  # noqa: E402
@@ -32,7 +32,6 @@ WORKDIR = ROOT / "build/datasheet"
 PLOTS = ROOT / "doc/datasheet"
 RECORD = ROOT / "doc/runs/datasheet_plots.txt"
 IIP3_RECORD = ROOT / "doc/runs/model_iip3_by_code.txt"
-LIMITS = ROOT / "signoff/lna.limits.toml"
 EXTRACTED = ("lna_stage1", "lna_stage2", "lna_bias", "lna_startup", "lna_decap")
 SCHEMATIC = ("lna_buffer",)
 
@@ -49,12 +48,9 @@ CODES = tuple(search.CODES)
 # limits of the specification
 
 def limits():
-    specs = {spec["name"]: spec for spec in tomllib.loads(LIMITS.read_text())["spec"]}
-    try:
-        return {"s21": specs["s21"]["min"], "s11": specs["s11"]["max"], "nf": specs["nf"]["max"],
-                "nf_stretch": specs["nf_typical"]["max"], "iip3": specs["iip3"]["min"]}
-    except KeyError as missing:
-        raise MeasurementError(f"{LIMITS}: no limit {missing}") from None
+    return {"s21": spec_limit("s21", "min"), "s11": spec_limit("s11", "max"),
+            "nf": spec_limit("nf", "max"), "nf_stretch": spec_limit("nf_typical", "max"),
+            "iip3": spec_limit("iip3", "min")}
 
 
 # recorded IIP3 per code

@@ -6,17 +6,20 @@ import pathlib
 import sys
 
 import numpy as np
-from scipy.optimize import minimize_scalar
+from scipy.optimize import brentq, minimize_scalar
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lna import model  # noqa: E402
 from lna.errors import MeasurementError  # noqa: E402
+from lna.limits import spec_limit  # noqa: E402
 from lna.ngspice import values_from_log  # noqa: E402
 
 SHIFTS_DB = np.arange(-6.0, 6.01, 1.0)
-LIMITS = {"iip3_dbm": -10.0, "nf_db": 4.5, "s21_db": 11.0}
+# the rows that bound the split, as the specification holds them
+LIMITS = {"iip3_dbm": spec_limit("iip3", "min"), "nf_db": spec_limit("nf", "max"),
+          "s21_db": spec_limit("s21", "min")}
 
 
 def figures_at(blocks, shift_db):
@@ -44,16 +47,9 @@ def edge(blocks, figure, limit, low, high):
         value = getattr(figures_at(blocks, shift), figure)
         return value - limit if figure != "nf_db" else limit - value
 
-    ends = margin(low), margin(high)
-    if ends[0] * ends[1] > 0:
+    if margin(low) * margin(high) > 0:
         return None
-    for _ in range(60):
-        middle = (low + high) / 2
-        if margin(middle) * ends[0] > 0:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    return brentq(margin, low, high, xtol=1e-6)
 
 
 def run_figures(folder):

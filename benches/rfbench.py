@@ -393,6 +393,11 @@ def stage_noise(runs):
             runs["noise_rfout"] / gains[2]**2 - runs["noise_o2"]], gains
 
 
+def at(runs, array, frequency):
+    """The value of a band array at the band point nearest a frequency."""
+    return array[int(np.argmin(np.abs(runs["frequency"] - frequency)))]
+
+
 def block_drives(runs, power):
     """Tone currents into d1 and o2 that give each node its amplitude in the amplifier."""
     emf = tone_emf(power)
@@ -400,8 +405,8 @@ def block_drives(runs, power):
     for name, node_gain, impedance in (("d1", runs["g1"], runs["z_g2"]),
                                        ("o2", runs["g1"] * runs["g2"], runs["z_g3"])):
         for tone, suffix in zip(TONES, "ab"):
-            index = int(np.argmin(np.abs(runs["frequency"] - tone)))
-            drives[f"a{name}{suffix}"] = emf * abs(node_gain[index]) / abs(impedance[index])
+            drives[f"a{name}{suffix}"] = (emf * abs(at(runs, node_gain, tone))
+                                           / abs(at(runs, impedance, tone)))
     return drives
 
 
@@ -454,10 +459,8 @@ def model_bench(where, choice):
         block_time, (node_in, node_out) = read_wrdata(where["dir"] / f"tran_{block}.txt", 2)
         blocks.append(block_two_tone(block_time, node_in, node_out, *TONES))
 
-    def at(array, frequency):
-        return float(array[int(np.argmin(np.abs(runs["frequency"] - frequency)))])
-
-    sides = {side: [model.Stage(name, block.gain[side], at(stage_noise_array, tone), block.iip3_v[side])
+    sides = {side: [model.Stage(name, block.gain[side], float(at(runs, stage_noise_array, tone)),
+                                block.iip3_v[side])
                     for name, block, stage_noise_array in zip(model.STAGES, blocks, noise)]
              for side, tone in zip(model.SIDES, TONES)}
     band = [[model.Stage(name, float(gain[index]), float(stage_noise_array[index]))
@@ -480,7 +483,7 @@ def model_bench(where, choice):
     for name, block, stage_noise_array in zip(model.STAGES, blocks, noise):
         print(f"{name}_gain_db = {20 * np.log10(min(block.gain.values())):.4f}")
         print(f"{name}_iip3_mv = {min(block.iip3_v.values()) * 1e3:.4f}")
-        print(f"{name}_noise_nv = {np.sqrt(at(stage_noise_array, 2.44e9)) * 1e9:.4f}")
+        print(f"{name}_noise_nv = {np.sqrt(at(runs, stage_noise_array, 2.44e9)) * 1e9:.4f}")
 
 
 BENCHES = {"sparam": sparam, "noise": noise, "tran": tran, "twotone": twotone, "vod": vod,
