@@ -42,7 +42,7 @@ Run E2 is `signoff run signoff/lna.toml` on commit 31c51e4, with the leaves buil
 
 The drawn core alone (`signoff run signoff/lna_core.toml`, run C1 on commit ce52238) passes the kit's DRC, LVS against the leaves' schematics, and extraction. Its start-up row holds at its three corners with the core's coils and bond wire (7.76 mA at tt, 7.41 mA at ss_cold, 6.11 mA at ff_hot), and both planted faults are caught: a via left out of stage 2 fails LVS, and the start-up pull-up drawn at L = 1 um in the schematic and the layout alike leaves the core unbiased. Its verdict is SIGNOFF OPEN, because signoff refuses the figures of the project's own layout-rule bench (listed in `signoff/pending` with the check that stands in).
 
-CI (`.ci/run`) was run once in a clean clone of commit 4ba1de2 with an empty HOME, on 8 cores: it exited 0 in 10 min 48 s. `make test` passed 167 tests, `signoff run signoff/lna.toml` gave SIGNOFF PASS with the same figures as run E2 (the stretch row iip3_typical printed missed at -8.00 dBm, the planted buffer fault caught), and `signoff run signoff/lna_core.toml` gave SIGNOFF OPEN with only the rows in `signoff/pending` failing, the layout-rule rows that signoff refuses. The clone had no ../shared/lock beside it, so signoff printed its lock check as not applicable there. The commit after it changes only this README, to name this run.
+CI (`.ci/run`) was run in a clean clone of commit 94d0600 with an empty HOME, on 8 cores: it exited 0 in 10 min 41 s. `make test` passed 171 tests, `signoff run signoff/lna.toml` gave SIGNOFF PASS with the same figures as run E2 (the stretch row iip3_typical printed missed at -8.00 dBm, the planted buffer fault caught), and `signoff run signoff/lna_core.toml` gave SIGNOFF OPEN with only the rows in `signoff/pending` failing, the layout-rule rows that signoff refuses. The clone had no ../shared/lock beside it, so signoff printed its lock check as not applicable there. The commit after it changes only this README, to name this run.
 
 Runs outside CI, each recorded in `doc/runs/` with its command and commit:
 
