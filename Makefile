@@ -15,11 +15,13 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 
 all: netlists
 
+# leaves placed in the core, and every drawn leaf (the buffer is drawn but not in the core)
 CORE_LEAVES := lna_stage1 lna_stage2 lna_bias lna_startup lna_decap
+DRAWN_LEAVES := $(CORE_LEAVES) lna_buffer
 
 netlists: $(CELLS:%=$(NETLIST_DIR)/%.spice) $(NETLIST_DIR)/lna_core.spice
 
-# layout: every leaf's GDS and the core's, under build/gds
+# layout: every drawn leaf's GDS and the core's, under build/gds
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS_DIR := build/gds
@@ -32,7 +34,7 @@ $(GDS_DIR)/lna_core.gds: $(LAYOUT_SOURCES)
 	rm -f $(GDS_DIR)/*.gds
 	cd $(GDS_DIR) && LAYOUT_DIR=$(CURDIR)/layout LAYOUT_STEP=leaves $(MAGIC) $(CURDIR)/layout/lna_core.tcl \
 	    > magic-leaves.log 2>&1 || { tail -20 magic-leaves.log; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $(CORE_LEAVES:%=$(GDS_DIR)/%.gds)
+	$(PYTHON_EXE) layout/extblock.py $(DRAWN_LEAVES:%=$(GDS_DIR)/%.gds)
 	cd $(GDS_DIR) && LAYOUT_DIR=$(CURDIR)/layout LAYOUT_STEP=core $(MAGIC) $(CURDIR)/layout/lna_core.tcl \
 	    > magic-core.log 2>&1 || { tail -20 magic-core.log; exit 1; }
 	@if grep -q "Error" $(GDS_DIR)/magic-leaves.log $(GDS_DIR)/magic-core.log; then \
@@ -49,7 +51,7 @@ MERGED_DIR := build/merged
 
 extracted: layout netlists
 	@mkdir -p $(MERGED_DIR)
-	@for cell in $(CORE_LEAVES); do \
+	@for cell in $(DRAWN_LEAVES); do \
 	    signoff extract layout/leaves.toml $$cell > /dev/null || exit 1; \
 	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice $(MERGED_DIR)/$$cell.spice || exit 1; \
 	done

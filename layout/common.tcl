@@ -34,6 +34,15 @@ proc draw::device {kind name x y args} {
     return [draw::centre $name $x $y]
 }
 
+# kit device turned by angle degrees, then centred on (x, y)
+proc draw::device_turned {kind name x y angle args} {
+    box 0um 0um 0um 0um
+    magic::gencell sg13g2::$kind $name {*}$args
+    select cell $name
+    rotate $angle
+    return [draw::centre $name $x $y]
+}
+
 # x of source/drain stripe i (0 to nf) of a generated MOS centred on x
 proc draw::stripe {x length fingers index} {
     return [expr {$x + ($index - $fingers / 2.0) * ($length + 0.38)}]

@@ -1,20 +1,22 @@
 # lna_core: the four leaves and the decoupling, each drawn as its own cell, then placed
 # in the core. Run from the folder that receives the GDS; LAYOUT_DIR names this folder.
-# LAYOUT_STEP is "leaves" (draw every leaf, or those in LAYOUT_CELLS) or "core".
+# LAYOUT_STEP is "leaves" (draw every leaf and the buffer, or those in LAYOUT_CELLS) or "core".
 
 units microns
 set layout_dir $env(LAYOUT_DIR)
 source [file join $layout_dir common.tcl]
 
 set leaves {lna_stage1 lna_stage2 lna_bias lna_startup lna_decap}
+# the buffer is drawn with the leaves but is not placed in the core
+set drawn [concat $leaves lna_buffer]
 set pins [dict create]
 set placed [dict create]
 
 if {$env(LAYOUT_STEP) eq "leaves"} {
     if {[info exists env(LAYOUT_CELLS)]} {
-        set leaves $env(LAYOUT_CELLS)
+        set drawn $env(LAYOUT_CELLS)
     }
-    foreach cell $leaves {
+    foreach cell $drawn {
         source [file join $layout_dir $cell.tcl]
         set drawing $cell
         load $cell -force

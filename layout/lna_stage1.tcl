@@ -15,15 +15,6 @@ proc stage1::tie {x1 y1 x2 y2} {
     draw::rect metal1 $x1 $y1 $x2 $y2
 }
 
-# kit device turned by angle degrees, then centred on (x, y)
-proc stage1::device_turned {kind name x y angle args} {
-    box 0um 0um 0um 0um
-    magic::gencell sg13g2::$kind $name {*}$args
-    select cell $name
-    rotate $angle
-    return [draw::centre $name $x $y]
-}
-
 proc draw_lna_stage1 {} {
     set p 0.51
     set xc 32.21
@@ -212,7 +203,7 @@ proc draw_lna_stage1 {} {
 
     # R_B1 lying under C_F: gate head on the left into C_IN2's plate, vfilt head on the
     # right down to the island
-    stage1::device_turned rppd R_B1 52.58 53.0 90 w 1 l 38.42 bar 0
+    draw::device_turned rppd R_B1 52.58 53.0 90 w 1 l 38.42 bar 0
     draw::rect metal3 29.6 52.57 33.315 53.43
     draw::via 2 3 32.99 52.62 33.27 53.38
     draw::rect metal4 29.6 52.57 30.7 53.43
