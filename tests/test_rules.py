@@ -1,4 +1,4 @@
-"""layout/rules.py on small layouts of its own and on the drawn core with one planted fault."""
+"""layout/rules.py on small layouts of its own, on the drawn buffer, and on the drawn core with one planted fault."""
 
 import functools
 import importlib.util
@@ -17,6 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout/rules.py"
 CORE = ROOT / "build/gds/lna_core.gds"
 TOP = "lna_core"
+BUFFER = ROOT / "build/gds/lna_buffer.gds"
 
 spec = importlib.util.spec_from_file_location("rules", SCRIPT)
 rules = importlib.util.module_from_spec(spec)
@@ -220,6 +221,15 @@ def plant(tmp_path, shapes):
 def test_core_is_clean():
     result, figures = run_rules(core())
     assert result.returncode == 0, result.stdout
+    assert all(value == 0 for name, value in figures.items() if name.endswith("_violations"))
+
+
+def test_buffer_is_clean():
+    if not BUFFER.is_file():
+        pytest.fail(f"{BUFFER.relative_to(ROOT)} is missing: run `make layout` first")
+    result, figures = run_rules(BUFFER, "lna_buffer")
+    assert result.returncode == 0, result.stdout
+    assert figures["lu_b_worst_um"] < rules.TIE_REACH_UM
     assert all(value == 0 for name, value in figures.items() if name.endswith("_violations"))
 
 
