@@ -82,6 +82,7 @@ test: deps netlists layout
 signoff: deps extracted
 	signoff run signoff/lna.toml
 	signoff run signoff/lna_core.toml
+	signoff run signoff/lna_buffer.toml
 
 # every bench once at the typical corner
 typical: deps extracted
@@ -278,7 +279,7 @@ MODEL_FAULT := build/model-fault
 model-fault: deps extracted
 	@mkdir -p $(RUNS)
 	@$(call patched-copy,$(MODEL_FAULT)/copy,tests/faults/buffer_sink_length.patch) \
-	  && $(MAKE) -s -C $(MODEL_FAULT)/copy netlists
+	  && $(MAKE) -s -C $(MODEL_FAULT)/copy netlists extracted
 	@commit=$$(git describe --always --dirty); \
 	signoff sim signoff/lna.toml model --corner tt,ss_cold -j 2 --out $(MODEL_FAULT)/design \
 	  > $(MODEL_FAULT)/design.txt 2>&1; \

@@ -1,6 +1,6 @@
 # Drawing the core
 
-The core is drawn by layout/lna_core.tcl in two Magic runs. The first draws each leaf (lna_stage1, lna_stage2, lna_bias, lna_startup, lna_decap) from the kit's device generators with wires placed by the leaf's own script, and writes one GDS a leaf. layout/extblock.py then adds the EXTBlock layer around the poly resistors. The second run reads the leaves back from their GDS with `gds readonly true`, places them, draws the straps, the two Metal5 supply buses and the core's ports, and writes build/gds/lna_core.gds. Each leaf is listed with its layout in signoff/lna.toml and is simulated from Magic's extraction with the fingers of each transistor merged into one device (layout/merge_fingers.py, `make extracted`), which keeps all of Magic's wiring capacitance.
+The core is drawn by layout/lna_core.tcl in two Magic runs. The first draws each leaf (lna_stage1, lna_stage2, lna_bias, lna_startup, lna_decap, and the buffer, which is not placed in the core) from the kit's device generators with wires placed by the leaf's own script, and writes one GDS a leaf. layout/extblock.py then adds the EXTBlock layer around the poly resistors. The second run reads the leaves back from their GDS with `gds readonly true`, places them, draws the straps, the two Metal5 supply buses and the core's ports, and writes build/gds/lna_core.gds. Each leaf is listed with its layout in signoff/lna.toml and is simulated from Magic's extraction with the fingers of each transistor merged into one device (layout/merge_fingers.py, `make extracted`), which keeps all of Magic's wiring capacitance.
 
 ## Schematic changes made for the layout
 
