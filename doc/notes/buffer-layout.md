@@ -50,7 +50,19 @@ The row buffer_gain takes the voltage gain from o2 to rfout at 2.44 GHz (benches
 | ss_cold | -4.84 dB | -5.34 dB |
 | ff_hot | -5.29 dB | -5.81 dB |
 
-The extracted column is `signoff run signoff/lna_buffer.toml` on commit 9213d75, the schematic column `signoff sim signoff/lna_buffer.toml gain --corner tt,ss_cold,ff_hot --schematic` on the same tree. The follower drew 10.6, 9.4 and 10.8 mA. The drawn buffer loses about 0.5 dB against its schematic. Removing every wiring capacitor from the extracted netlist recovered 0.31 dB at tt, two thirds of it from the gate's 97 fF to vss, vdd and the source. The rest comes from the extracted devices, whose junctions are those drawn. Turning C_C3 round took the gate's capacitance to vss from 68 to 49 fF but gained only 0.04 dB.
+The extracted column is `signoff run signoff/lna_buffer.toml` on commit bf21a44 (SIGNOFF PASS), the schematic column `signoff sim signoff/lna_buffer.toml gain --corner tt,ss_cold,ff_hot --schematic` on the same tree. The follower drew 10.6, 9.4 and 10.8 mA. The drawn buffer loses about 0.5 dB against its schematic. Removing every wiring capacitor from the extracted netlist recovered 0.31 dB at tt, two thirds of it from the gate's 97 fF to vss, vdd and the source. The rest comes from the extracted devices, whose junctions are those drawn. Turning C_C3 round took the gate's capacitance to vss from 68 to 49 fF but gained only 0.04 dB.
+
+## In the amplifier
+
+With the buffer extracted, every leaf of signoff/lna.toml is a drawn one. Single benches on commit bf21a44 (`signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0`) gave the figures below beside those of run E2, which had the buffer's schematic with its 30 fF wire-load estimate. The amplifier does not show the half dB that the buffer's own bench loses against the schematic. We have not separated why: the amplifier's benches still take the ground as ideal and have no pad allowance, and run E2 also had C_C3 the other way round and the 30 fF estimate. At ss_cold the trim now takes code 2 (residual -0.74 dB), where run E2 took code 3 (+0.70 dB).
+
+| bench, corner | drawn buffer | run E2 |
+|---|---|---|
+| sparam, tt | S21 15.68 dB, S11 -25.35 dB, K 222 | S21 15.56 dB, S11 -25.36 dB, K 180 |
+| sparam, ss_hot_bcs | S21 13.18 dB, S11 -18.36 dB | S21 13.09 dB |
+| twotone, tt | IIP3 -8.08 dBm, gain 15.53 dB, 78 s of wall time | IIP3 -8.00 dBm; 69 s in the finger-split record |
+| twotone, ss_cold | IIP3 -8.08 dBm, code 2 | IIP3 -8.65 dBm, code 3 |
+| power, tt | 35.11 mW | 35.11 mW |
 
 ## Planted faults
 
