@@ -22,7 +22,7 @@ vbn-|==== M5, 104 x 5 um, L 0.26 ======|
   -44.5                                86 x
 ```
 
-M5 sits at the origin and M4 6.6 um above it. Each has the generator's guard ring, and the two rings meet in one row between the devices. Every source/drain stripe goes up through a via2 row to a Metal3 plate over half of its device: M4's drains to the vdd plate, M4's sources and M5's drains to the source plate between the devices, M5's sources to the vss plate. The follower's 12 mA therefore flows straight down from M4 into M5, and only the vdd plate carries it sideways, to the vdd pin on the left edge. That plate is Metal3 and Metal4, 8.1 um each, so it runs at 0.74 mA per um at the pin. The source plate is Metal3 and Metal4 over 5.7 um, and the vss plate is 70 um wide, with its pin along the lower edge. On the stripes the Metal2 carries at most half a stripe's 0.23 mA past the via2 row, about 0.6 mA per um of its 0.2 um.
+M5 sits at the origin and M4 6.6 um above it. Each has the generator's guard ring, and the two rings meet in one row between the devices. Every source/drain stripe goes up through a via2 row to a Metal3 plate over half of its device: M4's drains to the vdd plate, M4's sources and M5's drains to the source plate between the devices, M5's sources to the vss plate. The follower's current (10.6 mA at tt on the buffer's bench, with the bars sized for 12 mA) therefore flows straight down from M4 into M5, and only the vdd plate carries it sideways, to the vdd pin on the left edge. That plate is Metal3 and Metal4, 8.1 um each, so 12 mA would run at 0.74 mA per um at the pin. The source plate is Metal3 and Metal4 over 5.7 um, and the vss plate is 70 um wide, with its pin along the lower edge. On the stripes the Metal2 carries at most half a stripe's 0.23 mA past the via2 row, about 0.6 mA per um of its 0.2 um.
 
 Both gate rows of each device carry a bar on Metal1 and Metal2. The outer bars run left: M5's to the vbn pin, M4's to the gate riser, which climbs past the vdd plate on Metal2 to a via stack below C_C3 and a TopMetal1 tab into C_C3's top plates. R_B4 (rppd, 1 by 38.42 um, no guard ring) lies turned above the vdd plate, with its left head on the gate riser and its right head dropped onto the vdd plate.
 
@@ -42,7 +42,7 @@ The only N+ areas are the two devices, and every point of them is within 2.9 um 
 
 ## Gain on the buffer's own bench
 
-The row buffer_gain takes the voltage gain from o2 to rfout at 2.44 GHz (benches/buffer_gain.sp). o2 is driven through 58 ohm, vbn comes from a bench copy of M_N at 0.2 mA, and the buffer sits in package_buffer with its lna_decap, two down-bonds and the output pad's 150 fF, loaded by 50 ohm. Its limit of -6 dB comes from the S21 budget, not from the figure measured. S21 is twice the product of the three stage gains, so every dB the buffer loses is a dB of S21. At ss_hot_bcs the model bench gave the schematic buffer -4.85 dB with S21 at 13.09 dB (the crossings record, commit 19db63d), and the pad allowances of the LNA architecture plan (section Ground and package) took S21 there to 12.5 dB. A buffer at -6 dB would leave S21 about 0.35 dB above its 11 dB. The bench's figure includes the pad and the down-bonds, which the model bench's did not, so it reads lower than the model bench would and the comparison errs on the safe side.
+The row buffer_gain takes the voltage gain from o2 to rfout at 2.44 GHz (benches/buffer_gain.sp). o2 is driven through 58 ohm, vbn comes from a bench copy of M_N at 0.2 mA, and the buffer sits in package_buffer with its lna_decap, two down-bonds and the output pad's 150 fF, loaded by 50 ohm. Its limit of -6 dB comes from the S21 budget, not from the figure measured. S21 is twice the product of the three stage gains, so every dB the buffer loses is a dB of S21. At ss_hot_bcs the model bench gave the schematic buffer -4.85 dB with S21 at 13.09 dB (the crossings record, commit 19db63d), and the pad allowances (LNA architecture, section Ground and package) took S21 there to 12.5 dB. A buffer at -6 dB would leave S21 about 0.35 dB above its 11 dB. The bench's figure includes the pad and the down-bonds, which the model bench's did not, so it reads lower than the model bench would and the comparison errs on the safe side.
 
 | corner | schematic | extracted |
 |---|---|---|
