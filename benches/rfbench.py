@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Command benches of the whole amplifier: trim search, then one measurement on the same die."""
 
+import contextlib
+import io
 import math
 import os
 import pathlib
@@ -13,6 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lna import loop, model, search  # noqa: E402
+from lna import compression  # noqa: E402
 from lna.errors import MeasurementError  # noqa: E402
 from lna.ngspice import read_wrdata, values_from_log  # noqa: E402
 from lna.noise import worst_noise_figure  # noqa: E402
@@ -486,8 +489,50 @@ def model_bench(where, choice):
         print(f"{name}_noise_nv = {np.sqrt(at(runs, stage_noise_array, 2.44e9)) * 1e9:.4f}")
 
 
+# one 2.44 GHz tone at each power, a coarse pass and then a fine one around its estimate
+P1DB_FREQUENCY = 2.44e9
+P1DB_RECORD = 50e-9
+P1DB_STOP = f"{(SETTLE + P1DB_RECORD) * 1e9 + 0.5:g}n"
+
+
+def p1db_bench(where, choice):
+    def run_pass(name, powers):
+        control = "".join(
+            transient_control(where, {"atone1": tone_emf(power), "ftone1": P1DB_FREQUENCY,
+                                      "atone2": 0},
+                              P1DB_STOP, record=f"p1db_{compression.power_label(power)}.txt")
+            for power in powers)
+        log = run_deck(where["dir"], name, measurement_deck(where, choice.code, control))
+        return log, {power: where["dir"] / f"p1db_{compression.power_label(power)}.txt"
+                     for power in powers}
+
+    log, records = run_pass("p1db_coarse", compression.COARSE_DBM)
+    check_same_die(where, log, choice)
+    fine = compression.fine_powers(*compression.record_gains(
+        records, P1DB_FREQUENCY, SETTLE, P1DB_RECORD))
+
+    log, fine_records = run_pass("p1db_fine", fine)
+    # The fine deck's same-die figures would repeat the names of the coarse deck's, so
+    # only its check is kept.
+    with contextlib.redirect_stdout(io.StringIO()):
+        check_same_die(where, log, choice)
+    records.update(fine_records)
+    result = compression.compression_point(
+        *compression.record_gains(records, P1DB_FREQUENCY, SETTLE, P1DB_RECORD),
+        widest_bracket_db=compression.WIDEST_BRACKET_DB)
+
+    print(f"p1db_dbm = {result.p1db_dbm:.4f}")
+    print(f"gain_small_db = {result.gain_small_db:.4f}")
+    print(f"p1db_bracket_low_dbm = {result.bracket_dbm[0]:.2f}")
+    print(f"p1db_bracket_high_dbm = {result.bracket_dbm[1]:.2f}")
+    for power, gain in zip(result.powers_dbm, result.gains_db):
+        print(f"gain_db_{compression.power_label(power)} = {gain:.4f}")
+    drift = compression.settle_drift_db(records, P1DB_FREQUENCY, SETTLE, P1DB_RECORD)
+    print(f"settle_drift_db = {drift:.4f}")
+
+
 BENCHES = {"sparam": sparam, "noise": noise, "tran": tran, "twotone": twotone, "vod": vod,
-           "loop": loop_bench, "model": model_bench}
+           "loop": loop_bench, "model": model_bench, "p1db": p1db_bench}
 CORES = {"loop": OPEN_CORE}
 
 
