@@ -1,0 +1,48 @@
+# Input 1 dB compression point
+
+The input 1 dB compression point (P1dB) is the available power of a single 2.44 GHz tone at which the amplifier's gain has fallen 1 dB below its small-signal gain. It is measured by the command bench `python3 benches/rfbench.py p1db`, on the die trimmed by the search of `lna/search.py`, like every other command bench. The bench sits in `benches/records.toml`, which includes `signoff/lna.toml` and adds only this bench, so it never runs in CI. `make p1db` runs it at the seven corners of `signoff/lna.toml`, two at a time, and writes `doc/runs/p1db.txt`.
+
+## Sweep
+
+Each point is one transient at 2 ps steps with the twotone bench's 20 ns settle and a 50 ns record, which holds 122 periods of 2.44 GHz, so the tone sits exactly on a bin. The gain is read by `tone_gain_db` of `lna/twotone.py`, with its checks on the record and on the bins beside the tone. We run two decks on the same die:
+
+1. a coarse pass from -30 to -12 dBm in 3 dB steps (7 transients),
+2. a fine pass at the coarse estimate and 0.5 dB either side of it, on a 0.05 dB grid, leaving out any power already measured (2 or 3 transients).
+
+The points of both passes are measured together. The two points that bracket 1 dB of compression must be at most 1 dB apart, or the bench fails. Over 0.5 dB, straight-line interpolation in dBm misplaces the point of a third-order curve by less than 0.01 dB. The bench also prints `settle_drift_db`, the largest change of the gain between the two 25 ns halves of a record, as a check on the settle.
+
+## Small-signal gain
+
+The small-signal gain is extrapolated to zero input power from the two lowest points (-30 and -27 dBm). The voltage gain is taken as a straight line against the available power in watts, which is exact for a third-order curve, because the tone's gain is then c1 + (3/4) c3 A^2. The gain at -30 dBm would not do as the reference. At tt the amplifier is already 0.05 dB compressed there, and near the 1 dB point the compression grows by about 0.25 dB per dB of input, so P1dB would come out about 0.2 dB high (-17.50 instead of -17.69 dBm at tt). The extrapolated gain at tt, 15.578 dB, is the search's AC gain at 2.44 GHz of the same die and code.
+
+The lowest point must lie within 0.15 dB of the extrapolated gain, which holds for a sweep that starts 12 dB or more below a third-order curve's P1dB (0.06 dB compressed there). A sweep that starts nearer the knee, or with gain rising by more than that, is refused as starting compressed.
+
+## Checks
+
+`lna/compression.py` raises MeasurementError on:
+
+- a missing or NaN power or gain, or lists of different lengths,
+- a power given twice (the points are otherwise sorted, so they may come in any order),
+- fewer than three points,
+- a sweep that starts compressed,
+- a sweep that never reaches 1 dB of compression,
+- a bracket wider than the bench allows,
+- a record file that is missing or garbled, through the readers and `tone_gain_db`.
+
+`tests/test_compression.py` checks the point against the closed form of y = c1 x + c3 x^3, where |1 + (3/4)(c3/c1) A^2| = 10^(-1/20), 9.64 dB below the curve's IIP3, to 0.02 dB from the gains, from synthesized records and from ngspice records of a cubic transconductor.
+
+## Results
+
+P1dB on the extracted leaves, from `make p1db` on commit 1c76f92. IIP3 is the two-tone at the trimmed code of the same corners from `make model-codes` (commit 7505fd4), which agrees with the crossings record at ss_cold, ss_hot_bcs and ff_hot_wcs.
+
+| corner | code | small-signal gain | P1dB | IIP3 | IIP3 - P1dB |
+|---|---|---|---|---|---|
+| tt | 4 | 15.58 dB | -17.69 dBm | -8.00 dBm | 9.68 dB |
+| ss_hot | 3 | 14.48 dB | -17.99 dBm | -8.37 dBm | 9.62 dB |
+| ss_cold | 3 | 15.08 dB | -18.35 dBm | -8.65 dBm | 9.70 dB |
+| ss_hot_bcs | 7 | 13.15 dB | -16.95 dBm | -7.29 dBm | 9.66 dB |
+| ff_cold | 6 | 16.63 dB | -17.57 dBm | -7.64 dBm | 9.92 dB |
+| ff_hot_wcs | 2 | 14.73 dB | -18.19 dBm | -8.44 dBm | 9.75 dB |
+| ff_cold_wcs | 2 | 16.99 dB | -18.19 dBm | -8.51 dBm | 9.68 dB |
+
+P1dB lies 9.6 to 9.9 dB below IIP3, close to the 9.64 dB of a third-order curve, so the amplifier compresses as its third-order term predicts up to the 1 dB point. The gain halves of the records differ by at most 0.05 dB (ss_cold), so the 20 ns settle holds. A corner took about 5 minutes, and the seven took 21 minutes of wall time at two jobs.
