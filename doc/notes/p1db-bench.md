@@ -29,7 +29,7 @@ The lowest point must lie within 0.15 dB of the extrapolated gain, which holds f
 - a bracket wider than the bench allows,
 - a record file that is missing or garbled, through the readers and `tone_gain_db`.
 
-`tests/test_compression.py` checks the point against the closed form of y = c1 x + c3 x^3, where |1 + (3/4)(c3/c1) A^2| = 10^(-1/20), 9.64 dB below the curve's IIP3, to 0.02 dB from the gains, from synthesized records and from ngspice records of a cubic transconductor.
+`tests/test_compression.py` checks the point against the closed form of y = c1 x + c3 x^3, where |1 + (3/4)(c3/c1) A^2| = 10^(-1/20), 9.64 dB below the curve's IIP3, to 0.02 dB from the gains and from synthesized records, and to 0.05 dB from ngspice records of a cubic transconductor.
 
 ## Results
 
@@ -45,4 +45,4 @@ P1dB on the extracted leaves, from `make p1db` on commit 1c76f92. IIP3 is the tw
 | ff_hot_wcs | 2 | 14.73 dB | -18.19 dBm | -8.44 dBm | 9.75 dB |
 | ff_cold_wcs | 2 | 16.99 dB | -18.19 dBm | -8.51 dBm | 9.68 dB |
 
-P1dB lies 9.6 to 9.9 dB below IIP3, close to the 9.64 dB of a third-order curve, so the amplifier compresses as its third-order term predicts up to the 1 dB point. The gain halves of the records differ by at most 0.05 dB (ss_cold), so the 20 ns settle holds. A corner took about 5 minutes, and the seven took 21 minutes of wall time at two jobs.
+P1dB lies 9.6 to 9.9 dB below IIP3, close to the 9.64 dB of a third-order curve, so the amplifier compresses as its third-order term predicts up to the 1 dB point. The gain halves of the records differ by at most 0.052 dB (ss_cold), so the 20 ns settle holds. A corner took about 5 minutes, and the seven took 21 minutes of wall time at two jobs. The bench was run on the typical die of each corner only, not over mismatch samples.
