@@ -306,7 +306,7 @@ def loop_bench(where, choice):
 
 # Block benches of the model. Stage 2 is driven from the tank and the buffer from o2 by two
 # tones of current into the node, so each sees the impedance that feeds it in the amplifier.
-D1 = f"{search.TOP}.d1"
+D1 = f"{search.PACKAGE}.d1"
 O2 = f"{search.TOP}.o2"
 EMF = "tone2"
 BLOCK_DRIVES = f"""

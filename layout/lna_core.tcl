@@ -7,8 +7,8 @@ set layout_dir $env(LAYOUT_DIR)
 source [file join $layout_dir common.tcl]
 
 set leaves {lna_stage1 lna_stage2 lna_bias lna_startup lna_decap}
-# the buffer is drawn with the leaves but is not placed in the core
-set drawn [concat $leaves lna_buffer]
+# the buffer and its decoupling are drawn with the leaves but are not placed in the core
+set drawn [concat $leaves lna_buffer lna_decap_buffer]
 set pins [dict create]
 set placed [dict create]
 

@@ -5,7 +5,8 @@ import pathlib
 
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
-CELLS = ("lna_stage1", "lna_stage2", "lna_buffer", "lna_bias", "lna_startup", "lna_decap")
+CELLS = ("lna_stage1", "lna_stage2", "lna_buffer", "lna_bias", "lna_startup", "lna_decap",
+         "lna_decap_buffer")
 
 
 def spiceinit():

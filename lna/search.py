@@ -18,17 +18,19 @@ SEARCH_VDD = 1.2
 CODES = range(8)
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# probes through the package (xpkg) into lna_top (xtop)
-TOP = "xpkg.xtop"
+# probes through the package (xpkg) into lna_top (xtop); the pads g1, s1 and d1 are nets of
+# the package
+PACKAGE = "xpkg"
+TOP = f"{PACKAGE}.xtop"
 VA_NODE = f"{TOP}.xcore.va"
 GATE_NODE = f"{TOP}.xcore.xstage1.gate"
-SOURCE_NODE = f"{TOP}.s1"
+SOURCE_NODE = f"{PACKAGE}.s1"
 M1_CURRENT = f"i(l.{TOP}.xls.l1)"
 
 # The amplifier's gain at 2.44 GHz on the typical die at code 4, 27 C and 1.2 V (dB),
 # printed by `make trim-target` and frozen here. Code 4 is the centre, so that the typical
 # die sits on no tie.
-TARGET_GAIN_DB = 15.5779
+TARGET_GAIN_DB = 15.1580
 
 CONTROL_SETUP = "set numdgt=10\n"
 

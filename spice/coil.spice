@@ -5,4 +5,4 @@ R1 mid n {2*3.14159265*2.44e9*l/10}
 .ends coil
 
 * coil values, frozen
-.param lg_value=7.8n ls_value=0.6n ld_value=1.95n
+.param lg_value=6.25n ls_value=0.6n ld_value=1.88n
