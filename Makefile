@@ -41,9 +41,10 @@ $(GDS_DIR)/lna_core.gds: $(LAYOUT_SOURCES)
 	    grep -h -A3 "Error" $(GDS_DIR)/magic-*.log; exit 1; fi
 	$(PYTHON_EXE) layout/extblock.py $@
 
-# picture of the core for the README, generated from the GDS by layout/plot_layout.py
+# pictures of the core and the buffer for the README, generated from the GDS by layout/plot_layout.py
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py $(GDS_DIR)/lna_core.gds lna_core doc/lna_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py $(GDS_DIR)/lna_buffer.gds lna_buffer doc/lna_buffer_layout.png
 
 # Magic's extraction of each drawn leaf (signoff extract), fingers merged into one device
 # each, which is the netlist the benches simulate

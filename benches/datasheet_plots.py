@@ -32,8 +32,8 @@ WORKDIR = ROOT / "build/datasheet"
 PLOTS = ROOT / "doc/datasheet"
 RECORD = ROOT / "doc/runs/datasheet_plots.txt"
 IIP3_RECORD = ROOT / "doc/runs/model_iip3_by_code.txt"
-EXTRACTED = ("lna_stage1", "lna_stage2", "lna_bias", "lna_startup", "lna_decap")
-SCHEMATIC = ("lna_buffer",)
+EXTRACTED = ("lna_stage1", "lna_stage2", "lna_buffer", "lna_bias", "lna_startup", "lna_decap",
+             "lna_decap_buffer")
 
 # 5 MHz steps, so that 2.40, 2.44 and 2.48 GHz fall on sweep points
 AC_SWEEP = "lin 1101 0.5g 6g"
@@ -132,8 +132,7 @@ def read_iip3_record(path):
 # simulation of the extracted leaves at tt
 
 def prepare(workdir):
-    sources = ([ROOT / "build/merged" / f"{cell}.spice" for cell in EXTRACTED]
-               + [ROOT / "build/netlist" / f"{cell}.spice" for cell in SCHEMATIC])
+    sources = [ROOT / "build/merged" / f"{cell}.spice" for cell in EXTRACTED]
     absent = [str(source.relative_to(ROOT)) for source in sources if not source.is_file()]
     if absent:
         raise MeasurementError(f"missing {', '.join(absent)}; run make extracted first")

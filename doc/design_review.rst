@@ -4,11 +4,15 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases by hand and reported the faults below, each with its failing case. A second reading
 of the plan added cases R1 to R4. A second review, held once every row was met on the schematic,
-read the circuit as built and added cases S1 to S6 and the minor ones after them. This table keeps
+read the circuit as built and added cases S1 to S6 and the minor ones after them. A third review,
+held once every row was met on the extracted core, added cases T1 to T5 and the minor ones after
+them (T-m1 to T-m6). This table keeps
 each case that held, its fix and the test or run that covers it. A run named "sign-off run" is
 ``signoff run signoff/lna.toml`` on the schematic with the package, at commit 0c05a39 (run R4),
 unless another run is named. Run E1 is the same command on commit de5474f with the drawn leaves
 extracted, and run C1 is ``signoff run signoff/lna_core.toml`` on commit ce52238. Run R3, on commit 30a9cb2, had no package and trimmed by M1's gm/I_D.
+Run E3 is ``signoff run signoff/lna.toml`` on commit e053ae2, with six drawn leaves extracted and
+the package ground, pads and re-tuned coils; it gave SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +56,7 @@ extracted, and run C1 is ``signoff run signoff/lna_core.toml`` on commit ce52238
        reads S21 about 1.5 dB high where it is lowest.
      - serious
      - sparam, noise, tran and twotone are command benches that run the trim search first and
-       print the code. K and |delta| are the worst over all eight codes.
+       print the code. K and \|delta\| are the worst over all eight codes.
      - Sign-off run: the six command benches print the same code at every corner (tt 4,
        ss_hot 2, ss_cold 2, ss_hot_bcs 7, ff_cold 6, ff_hot_wcs 2, ff_cold_wcs 2).
    * - 5
@@ -279,6 +283,89 @@ extracted, and run C1 is ``signoff run signoff/lna_core.toml`` on commit ce52238
      - The datasheet states it.
      - Done. The datasheet's Output match section gives S22 = -2.49 dB at tt, code 4, on the
        extracted leaves (7.4 - j10.3 ohm, ``make datasheet-plots``, commit a9aeae7).
+   * - T1
+     - Every return of the amplifier meets at one die ground, so a shared ground bond feeds the
+       output current back into the input loop: K -0.43 at code 7 with 0.2 nH of common ground at
+       tt, 0.78 with 0.05 nH.
+     - serious
+     - Ls returns to the paddle through lna_top's port gls. The buffer's decoupling is
+       lna_decap_buffer, whose MIM bottom plates return on their own pin (vssd) and down-bond,
+       so the output current no longer crosses the die's ground bonds. The die ground goes
+       through four down-bonds of 0.2 nH and 0.05 ohm. Every bench places the amplifier in this
+       package (``doc/notes/package-ground.md``).
+     - Run E3: K at least 2.65 over every code and corner (ss_hot_bcs). ``make package-cases``
+       (commit bf52a89, ``doc/runs/package_ground.txt``): every return through one 0.2 nH bond
+       gives K -0.67 to -0.005 at tt, ss_hot_bcs, ff_cold and ff_cold_wcs, and the largest common
+       inductance with K above 1 is 0.02 nH. The die ground alone holds K above 1 up to 0.1 nH
+       (0.05 nH with the decoupling returned to the die ground). The AC deck for K on the
+       extracted die is not built yet, because the die is not drawn yet (``signoff/pending``).
+   * - T2
+     - A buffer ground split from the core's cannot be drawn or extracted apart, because the
+       substrate joins them.
+     - serious
+     - One ground, vss, with several down-bonds. The decoupling return vssd carries no
+       substrate tie and no device body: R_D's body and the tie of lna_decap_buffer stay on vss.
+     - ``signoff run signoff/lna_buffer.toml``: LVS of lna_decap_buffer matches with ret and vss
+       apart, and the amplifier is judged with one die ground in run E3. The die drawn as one
+       cell is not built yet.
+   * - T3
+     - An enable that forces only the loop, the gates and vbn leaves the bias mirrors running,
+       50 to 74 uA against a 2 uA aim.
+     - serious
+     - The enable returns the iref line to vss, so every mirror stops.
+     - Not built yet: the enable pin and its bench are open in ``signoff/pending``.
+   * - T4
+     - A low-gain step at o2 cannot pass M3's limit near -3 dBm at tt, and an NMOS switch from
+       vdd to o2 never conducts.
+     - serious
+     - A switched resistor across the tank from d1 to vdd through a PMOS.
+     - Not built yet: the low-gain mode and its rows are open in ``signoff/pending``.
+   * - T5
+     - A wake-up bench at 2 ps steps costs about 15 minutes a corner.
+     - serious
+     - Wake-up in CI from a bias-only transient with 1 ns steps, one RF wake-up as a record.
+     - Not built yet, with the enable (``signoff/pending``).
+   * - T-m1
+     - The own layout-rule rows of lna_core.toml can never pass, because signoff judges a command
+       bench by the netlist it simulates.
+     - minor
+     - The rows left lna_core.toml; the rules stay in ``make test``.
+     - ``tests/test_rules.py`` fails CI on a violation, on the core and on the drawn buffer (worst
+       N+ to tie distance 6.2 um on the core, 2.94 um on the buffer). ``signoff run
+       signoff/lna_core.toml`` now ends SIGNOFF PASS.
+   * - T-m2
+     - No document gives the input 1 dB compression point.
+     - minor
+     - A command bench of the project's own (``benches/rfbench.py p1db``, in
+       ``benches/records.toml``) with its measurement code in ``lna/compression.py``.
+     - ``make p1db`` (``doc/runs/p1db.txt``) at the seven corners, in the datasheet;
+       ``tests/test_compression.py`` holds a cubic of known compression, both orders of the
+       points, a missing point and a sweep that never compresses.
+   * - T-m3
+     - Pads and their ESD were nowhere: 150 fF at g1 and rfout took S21 at ss_hot_bcs from 13.09 to
+       11.95 dB.
+     - minor
+     - A 150 fF allowance at g1, s1, d1 and rfout in the package, in place before the coil
+       re-tune; the coils re-tuned at tt for centring (Lg 6.25 nH, Ls 0.6 nH, Ld 1.88 nH).
+     - Run E3: S21 12.55 dB at ss_hot_bcs, S11 at most -11.85 dB (ss_hot). ``make coil-retune``
+       (``doc/runs/coil_retune.txt``, ``doc/notes/coil-retune.md``).
+   * - T-m4
+     - When en falls at ff_cold, o2 jumps about 0.4 V and C_C3 lifts M4's gate above vddb.
+     - minor
+     - Device voltages over the mode changes are measured against the kit's rating.
+     - Not built yet, with the modes (``signoff/pending``).
+   * - T-m5
+     - In low gain, S21 and NF fall outside the specification's rows, which hold in the normal
+       mode.
+     - minor
+     - The datasheet and lna.toml will say so when low gain is built.
+     - Not built yet, with the modes.
+   * - T-m6
+     - Stage 1's own IIP3 from the block benches is lower than the memoryless prediction, so low
+       gain must be budgeted on the block figures.
+     - minor
+     - The low-gain budget uses the model bench's block figures.
+     - Not built yet, with the modes.
 
 The power-down pull-up is switched on only without I_REF (start-up cell, M_ZN to M_PU). The
 startup bench ramps the supply a second time with no reference current and prints M1's current and

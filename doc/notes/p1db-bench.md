@@ -1,6 +1,6 @@
 # Input 1 dB compression point
 
-The input 1 dB compression point (P1dB) is the available power of a single 2.44 GHz tone at which the amplifier's gain has fallen 1 dB below its small-signal gain. It is measured by the command bench `python3 benches/rfbench.py p1db`, on the die trimmed by the search of `lna/search.py`, like every other command bench. The bench sits in `benches/records.toml`, which includes `signoff/lna.toml` and adds only this bench, so it never runs in CI. `make p1db` runs it at the seven corners of `signoff/lna.toml`, two at a time, and writes `doc/runs/p1db.txt`.
+The input 1 dB compression point (P1dB) is the available power of a single 2.44 GHz tone at which the amplifier's gain has fallen 1 dB below its small-signal gain. It is measured by the command bench `python3 benches/rfbench.py p1db`, on the die trimmed by the search of `lna/search.py`, like every other command bench. The bench sits in `benches/records.toml`, which includes `signoff/lna.toml` and adds only this bench, so it never runs in CI. `make p1db` runs it at the seven corners of `signoff/lna.toml`, P1DB_JOBS at a time (two unless set), and writes `doc/runs/p1db.txt`.
 
 ## Sweep
 
@@ -13,7 +13,7 @@ The points of both passes are measured together. The two points that bracket 1 d
 
 ## Small-signal gain
 
-The small-signal gain is extrapolated to zero input power from the two lowest points (-30 and -27 dBm). The voltage gain is taken as a straight line against the available power in watts, which is exact for a third-order curve, because the tone's gain is then c1 + (3/4) c3 A^2. The gain at -30 dBm would not do as the reference. At tt the amplifier is already 0.05 dB compressed there, and near the 1 dB point the compression grows by about 0.25 dB per dB of input, so P1dB would come out about 0.2 dB high (-17.50 instead of -17.69 dBm at tt). The extrapolated gain at tt, 15.578 dB, is the search's AC gain at 2.44 GHz of the same die and code.
+The small-signal gain is extrapolated to zero input power from the two lowest points (-30 and -27 dBm). The voltage gain is taken as a straight line against the available power in watts, which is exact for a third-order curve, because the tone's gain is then c1 + (3/4) c3 A^2. The gain at -30 dBm would not do as the reference. At tt the amplifier is already 0.05 dB compressed there, and near the 1 dB point the compression grows by about 0.25 dB per dB of input, so P1dB would come out about 0.2 dB high (-17.50 instead of -17.69 dBm at tt, on commit 1c76f92 before the package ground). The extrapolated gain at tt, 15.158 dB on commit 580f7f1, is the search's AC gain at 2.44 GHz of the same die and code (the trim target, 15.158 dB).
 
 The lowest point must lie within 0.15 dB of the extrapolated gain, which holds for a sweep that starts 12 dB or more below a third-order curve's P1dB (0.06 dB compressed there). A sweep that starts nearer the knee, or with gain rising by more than that, is refused as starting compressed.
 
@@ -33,16 +33,16 @@ The lowest point must lie within 0.15 dB of the extrapolated gain, which holds f
 
 ## Results
 
-P1dB on the extracted leaves, from `make p1db` on commit 1c76f92. IIP3 is the two-tone at the trimmed code of the same corners from `make model-codes` (commit 7505fd4), which agrees with the crossings record at ss_cold, ss_hot_bcs and ff_hot_wcs.
+P1dB on the six extracted leaves with the package ground, from `make p1db` on commit 580f7f1 (four jobs, 832 s of wall time). IIP3 is the two-tone at the trimmed code of the same corners from run E3 (commit e053ae2, the same circuit).
 
 | corner | code | small-signal gain | P1dB | IIP3 | IIP3 - P1dB |
 |---|---|---|---|---|---|
-| tt | 4 | 15.58 dB | -17.69 dBm | -8.00 dBm | 9.68 dB |
-| ss_hot | 3 | 14.48 dB | -17.99 dBm | -8.37 dBm | 9.62 dB |
-| ss_cold | 3 | 15.08 dB | -18.35 dBm | -8.65 dBm | 9.70 dB |
-| ss_hot_bcs | 7 | 13.15 dB | -16.95 dBm | -7.29 dBm | 9.66 dB |
-| ff_cold | 6 | 16.63 dB | -17.57 dBm | -7.64 dBm | 9.92 dB |
-| ff_hot_wcs | 2 | 14.73 dB | -18.19 dBm | -8.44 dBm | 9.75 dB |
-| ff_cold_wcs | 2 | 16.99 dB | -18.19 dBm | -8.51 dBm | 9.68 dB |
+| tt | 4 | 15.16 dB | -17.31 dBm | -7.57 dBm | 9.74 dB |
+| ss_hot | 3 | 13.97 dB | -17.57 dBm | -7.93 dBm | 9.64 dB |
+| ss_cold | 3 | 14.66 dB | -18.00 dBm | -8.28 dBm | 9.72 dB |
+| ss_hot_bcs | 7 | 12.61 dB | -16.54 dBm | -6.89 dBm | 9.65 dB |
+| ff_cold | 6 | 16.32 dB | -17.23 dBm | -7.19 dBm | 10.04 dB |
+| ff_hot_wcs | 2 | 14.31 dB | -17.79 dBm | -8.01 dBm | 9.78 dB |
+| ff_cold_wcs | 2 | 16.70 dB | -17.91 dBm | -8.14 dBm | 9.77 dB |
 
-P1dB lies 9.6 to 9.9 dB below IIP3, close to the 9.64 dB of a third-order curve, so the amplifier compresses as its third-order term predicts up to the 1 dB point. The gain halves of the records differ by at most 0.052 dB (ss_cold), so the 20 ns settle holds. A corner took about 5 minutes, and the seven took 21 minutes of wall time at two jobs. The bench was run on the typical die of each corner only, not over mismatch samples.
+P1dB lies 9.6 to 10.0 dB below IIP3, close to the 9.64 dB of a third-order curve, so the amplifier compresses as its third-order term predicts up to the 1 dB point. The gain halves of the records differ by at most 0.05 dB (ss_cold), so the 20 ns settle holds. The bench was run on the typical die of each corner only, not over mismatch samples. An earlier run on commit 1c76f92, before the package ground and the pads, gave -16.95 to -18.35 dBm.
