@@ -10,7 +10,7 @@ On the schematic the tank peaked near 2.7 GHz and the match near 2.54 GHz at tt.
 
 The buffer was then drawn and extracted, a 150 fF allowance for each pad and its ESD went onto g1, s1, d1 and rfout, and the package got its ground bonds (see `package-ground.md`). The g1 pad sits in parallel with M1's gate, so the match moved down to about 2.2 GHz and its real part fell, and the d1 pad moved the tank down by about 80 MHz. With the old coils S11 at 2.44 GHz was only -10 to -11 dB at tt.
 
-We swept Lg, Ls and Ld once more at tt on the six extracted leaves with the final package (`make coil-retune`, doc/runs/coil_retune.txt). A larger Ls deepens the match but costs S21 everywhere, about 0.24 dB for each 0.05 nH, and S21 at ss_hot_bcs is the tightest binding row. We kept Ls and centred both resonances:
+We swept Lg, Ls and Ld once more at tt on the six extracted leaves with the final package (`make coil-retune`, commit 58aaa8b, doc/runs/coil_retune.txt). A larger Ls deepens the match but costs S21 everywhere, about 0.24 dB for each 0.05 nH, and S21 at ss_hot_bcs is the tightest binding row. We kept Ls and centred both resonances:
 
 | coil | schematic | first re-tune | second re-tune, frozen |
 |---|---|---|---|
