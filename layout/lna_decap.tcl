@@ -1,6 +1,12 @@
-# lna_decap: 6 x 6 MIM units of 30 um with merged plates, behind R_D
+# lna_decap: 6 x 6 MIM units of 30 um with merged plates, behind R_D. lna_decap_buffer draws
+# the same cell with the bottom plates on a return pin of their own.
 
 proc draw_lna_decap {} {
+    draw_decap_cell 0
+}
+
+# separate_return 0: bottom plates and substrate tie on vss; 1: bottom plates on ret
+proc draw_decap_cell {separate_return} {
     set pitch 32.2
 
     # unit array: bottom plates (vss) merged on Metal5, top plates (plate) on TopMetal1
@@ -45,9 +51,16 @@ proc draw_lna_decap {} {
     draw::rect metal1 [expr {$tap - 2.5}] [expr {$ry - 0.5}] [expr {$tap + 0.5}] [expr {$ry + 0.5}]
     draw::via 1 3 [expr {$tap - 2.4}] [expr {$ry - 0.5}] [expr {$tap - 1.4}] [expr {$ry + 0.5}]
     draw::rect metal3 [expr {$tap - 2.5}] -32.0 [expr {$tap - 1.3}] [expr {$ry + 0.5}]
-    draw::rect metal3 -15.6 -32.0 [expr {$tap - 1.3}] -30.0
+    if {!$separate_return} {
+        draw::rect metal3 -15.6 -32.0 [expr {$tap - 1.3}] -30.0
+    }
 
     # ports
     draw::pin vdd metal3 [expr {$rx - 4.9}] [expr {$ry - 6.0}] [expr {$rx + 4.9}] [expr {$ry - 4.0}]
-    draw::pin vss metal3 -15.6 -32.0 -5.0 -30.0
+    if {$separate_return} {
+        draw::pin ret metal3 -15.6 -32.0 -5.0 -30.0
+        draw::pin vss metal3 [expr {$tap - 2.5}] -32.0 [expr {$tap - 1.3}] -30.0
+    } else {
+        draw::pin vss metal3 -15.6 -32.0 -5.0 -30.0
+    }
 }
