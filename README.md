@@ -41,7 +41,7 @@ Only the sign-off command's last line counts: **only SIGNOFF PASS is signed off*
 
 Run E3 is `signoff run signoff/lna.toml` on commit e053ae2, with the leaves built by `make extracted`. Its verdict was SIGNOFF PASS, with the stretch row iip3_typical printed as missed (-7.57 dBm at tt) and nf_typical met (2.38 dB), and it took 15.5 minutes on 8 cores. Its planted fault, the follower's sink M5 drawn at L = 0.13 um in the buffer's schematic and layout alike, was caught by the iip3 row (-13.28 dBm at ss_cold, 5 of 7 corners below -10 dBm). Run S1 is `signoff sim signoff/lna.toml sparam noise tran twotone power startup loop vod model --schematic` on commit a9aeae7, before the package ground; it has not been run again on the schematic. The trim picked codes 4, 3, 3, 7, 6, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs, and the model's own trim search picked the same codes from the block figures. K is now set by the package ground, not by the circuit alone: it was 163 with an ideal die ground, and `doc/notes/package-ground.md` explains the fall and the fix. The input 1 dB compression point is given in the datasheet from `make p1db`.
 
-The drawn core alone (`signoff run signoff/lna_core.toml`, run C2 on commit e053ae2) passes the kit's DRC, LVS against the leaves' schematics, and extraction. Its start-up row holds at its three corners with the core's coils, bond wire and ground bonds (7.76 mA at tt, 7.42 mA at ss_cold, 6.11 mA at ff_hot), and both planted faults are caught: a via left out of stage 2 fails LVS, and the start-up pull-up drawn at L = 1 um in the schematic and the layout alike leaves the core unbiased. Its verdict is SIGNOFF PASS. The drawn buffer and its decoupling (`signoff run signoff/lna_buffer.toml`, run B1 on commit e053ae2) pass DRC, LVS and extraction too. The project's own row on the buffer alone, its voltage gain from o2 (driven through 58 ohm) into 50 ohm at 2.44 GHz, is at least -6 dB and measured -5.50 dB at tt, -5.31 dB at ss_cold and -5.79 dB at ff_hot, and both planted buffer faults are caught (the sink's drain vias left out fail LVS, the sink at L = 0.13 um fails the gain row). Its verdict is SIGNOFF PASS.
+The drawn core alone (`signoff run signoff/lna_core.toml`, run C2 on commit bf52a89) passes the kit's DRC, LVS against the leaves' schematics, and extraction. Its start-up row holds at its three corners with the core's coils, bond wire and ground bonds (7.76 mA at tt, 7.42 mA at ss_cold, 6.11 mA at ff_hot), and both planted faults are caught: a via left out of stage 2 fails LVS, and the start-up pull-up drawn at L = 1 um in the schematic and the layout alike leaves the core unbiased. Its verdict is SIGNOFF PASS. The drawn buffer and its decoupling (`signoff run signoff/lna_buffer.toml`, run B1 on commit bf52a89) pass DRC, LVS and extraction too. The project's own row on the buffer alone, its voltage gain from o2 (driven through 58 ohm) into 50 ohm at 2.44 GHz, is at least -6 dB and measured -5.50 dB at tt, -5.31 dB at ss_cold and -5.79 dB at ff_hot, and both planted buffer faults are caught (the sink's drain vias left out fail LVS, the sink at L = 0.13 um fails the gain row). Its verdict is SIGNOFF PASS.
 
 CI_RUN_PARAGRAPH
 

@@ -140,8 +140,8 @@ No row of the specification covers S22. At tt, code 4, S22 is -2.15 dB at 2.44 G
 
 | cell | size | area of bounding box | run |
 |---|---|---|---|
-| lna_core | 224 by 418 um | 93,542 um2 | C2 (`signoff run signoff/lna_core.toml`, commit e053ae2) |
-| lna_buffer | 130.5 by 91.5 um | 11,946 um2 | B1 (`signoff run signoff/lna_buffer.toml`, commit e053ae2) |
+| lna_core | 224 by 418 um | 93,542 um2 | C2 (`signoff run signoff/lna_core.toml`, commit bf52a89) |
+| lna_buffer | 130.5 by 91.5 um | 11,946 um2 | B1 (`signoff run signoff/lna_buffer.toml`, commit bf52a89) |
 | lna_decap_buffer | 6 by 6 MIM units with R_D | 40,093 um2 | B1 |
 
 The cells are not yet assembled into one die, and the coils and pads are outside them.
