@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Command benches of the whole amplifier: trim search, then one measurement on the same die."""
 
-import contextlib
-import io
 import math
 import os
 import pathlib
@@ -83,14 +81,17 @@ def measurement_deck(where, code, control, core_include=None, extra=""):
             + search.CONTROL_SETUP + search.same_die_check(code) + control + ".endc\n.end\n")
 
 
-def check_same_die(where, log, choice):
-    """The measurement's own operating point at 27 C and 1.2 V must be the search's."""
+def check_same_die(where, log, choice, report=True):
+    """The measurement's own operating point at 27 C and 1.2 V must be the search's; report
+    prints the differences as figures."""
     values = values_from_log(log, ("check_va", "check_im1"))
     va, im1 = choice.operating_point
     if abs(values["check_va"] - va) > 1e-4 or abs(values["check_im1"] / im1 - 1) > 1e-3:
         raise MeasurementError(
             f"measurement die differs from the search's: V_A {values['check_va']:.6f} against "
             f"{va:.6f} V, M1 {values['check_im1'] * 1e3:.5f} against {im1 * 1e3:.5f} mA")
+    if not report:
+        return
     print(f"same_die_va_diff_mv = {(values['check_va'] - va) * 1e3:.6f}")
     print(f"same_die_im1_diff_pct = {(values['check_im1'] / im1 - 1) * 100:.6f}")
 
@@ -512,10 +513,8 @@ def p1db_bench(where, choice):
         records, P1DB_FREQUENCY, SETTLE, P1DB_RECORD))
 
     log, fine_records = run_pass("p1db_fine", fine)
-    # The fine deck's same-die figures would repeat the names of the coarse deck's, so
-    # only its check is kept.
-    with contextlib.redirect_stdout(io.StringIO()):
-        check_same_die(where, log, choice)
+    # the coarse deck's figures already carry these names
+    check_same_die(where, log, choice, report=False)
     records.update(fine_records)
     result = compression.compression_point(
         *compression.record_gains(records, P1DB_FREQUENCY, SETTLE, P1DB_RECORD),

@@ -6,19 +6,14 @@ bulk, and the same pair of source/drain nets in either order) become one device 
 ng set to the finger count and the junction areas and perimeters summed per terminal.
 Every other line, the wiring capacitance included, is kept as it is.
 """
-import re
+import pathlib
 import sys
 from collections import OrderedDict
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from lna.units import spice_number as value  # noqa: E402
+
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-
-
-def value(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
-    if not match:
-        raise ValueError(f"unreadable value {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2)]
 
 
 def parameters(words):

@@ -5,15 +5,7 @@ import math
 import re
 
 from lna.errors import MeasurementError
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text.strip())
-    if not match:
-        raise MeasurementError(f"unreadable value {text!r}")
-    return float(f"{float(match.group(1)) * SCALE[match.group(2)]:.12g}")
+from lna.units import spice_number
 
 
 def read_sweep(path, row, parameter):
@@ -36,7 +28,8 @@ def read_sweep(path, row, parameter):
             value = float(record["value"])
         except (TypeError, ValueError):
             raise MeasurementError(f"{path}: {row} at {where!r} is {record.get('value')!r}") from None
-        sweep.setdefault(corner, {})[spice_number(setting.group(1))] = value
+        # rounded, so that 0.1n and 1e-10 are one key
+        sweep.setdefault(corner, {})[float(f"{spice_number(setting.group(1)):.12g}")] = value
     if not sweep:
         raise MeasurementError(f"{path}: no {row} figures")
     return sweep

@@ -8,14 +8,7 @@ Lbond_vddb vddb bond_vddb 1n
 Rbond_vddb bond_vddb pin_vddb 0.3
 
 * die ground
-Ldown_a vss down_a 0.2n
-Rdown_a down_a die_vss 0.05
-Ldown_b vss down_b 0.2n
-Rdown_b down_b die_vss 0.05
-Ldown_c vss down_c 0.2n
-Rdown_c down_c die_vss 0.05
-Ldown_d vss down_d 0.2n
-Rdown_d down_d die_vss 0.05
+xdown vss die_vss down_bonds
 
 * return of the buffer's decoupling, a down-bond of its own
 Lreturn vss return 0.2n
@@ -35,14 +28,7 @@ xtop rfin rfout iref t0 t1 t2 pin_vdd pin_vddb die_vss pin_vssd vss g1 s1 d1 lna
 Lbond_vdd vdd bond_vdd 1n
 Rbond_vdd bond_vdd pin_vdd 0.3
 
-Ldown_a vss down_a 0.2n
-Rdown_a down_a die_vss 0.05
-Ldown_b vss down_b 0.2n
-Rdown_b down_b die_vss 0.05
-Ldown_c vss down_c 0.2n
-Rdown_c down_c die_vss 0.05
-Ldown_d vss down_d 0.2n
-Rdown_d down_d die_vss 0.05
+xdown vss die_vss down_bonds
 
 Cpad_g1 g1 die_vss 150f
 Cpad_s1 s1 die_vss 150f
@@ -58,17 +44,22 @@ xcore g1 s1 d1 o2 vbn iref t0 t1 t2 pin_vdd die_vss lna_core
 .subckt package_buffer o2 vbn rfout vddb vss
 Lbond_vddb vddb bond_vddb 1n
 Rbond_vddb bond_vddb pin_vddb 0.3
-Ldown_a vss down_a 0.2n
-Rdown_a down_a die_vss 0.05
-Ldown_b vss down_b 0.2n
-Rdown_b down_b die_vss 0.05
-Ldown_c vss down_c 0.2n
-Rdown_c down_c die_vss 0.05
-Ldown_d vss down_d 0.2n
-Rdown_d down_d die_vss 0.05
+xdown vss die_vss down_bonds
 Lreturn vss return 0.2n
 Rreturn return pin_vssd 0.05
 Cpad_rfout rfout die_vss 150f
 xbuffer o2 vbn rfout pin_vddb die_vss lna_buffer
 xdecapb pin_vddb pin_vssd die_vss lna_decap_buffer
 .ends package_buffer
+
+* the die ground's four down-bonds to the paddle, 0.2 nH and 0.05 ohm each
+.subckt down_bonds paddle die
+Ldown_a paddle down_a 0.2n
+Rdown_a down_a die 0.05
+Ldown_b paddle down_b 0.2n
+Rdown_b down_b die 0.05
+Ldown_c paddle down_c 0.2n
+Rdown_c down_c die 0.05
+Ldown_d paddle down_d 0.2n
+Rdown_d down_d die 0.05
+.ends down_bonds

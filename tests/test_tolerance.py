@@ -3,7 +3,8 @@ import math
 import pytest
 
 from lna.errors import MeasurementError
-from lna.tolerance import largest_holding, read_sweep, spice_number
+from lna.tolerance import largest_holding, read_sweep
+from lna.units import spice_number
 
 
 def sweep(tt, hot):
