@@ -43,7 +43,7 @@ Run E3 is `signoff run signoff/lna.toml` on commit e053ae2, with the leaves buil
 
 The drawn core alone (`signoff run signoff/lna_core.toml`, run C2 on commit bf52a89) passes the kit's DRC, LVS against the leaves' schematics, and extraction. Its start-up row holds at its three corners with the core's coils, bond wire and ground bonds (7.76 mA at tt, 7.42 mA at ss_cold, 6.11 mA at ff_hot), and both planted faults are caught: a via left out of stage 2 fails LVS, and the start-up pull-up drawn at L = 1 um in the schematic and the layout alike leaves the core unbiased. Its verdict is SIGNOFF PASS. The drawn buffer and its decoupling (`signoff run signoff/lna_buffer.toml`, run B1 on commit bf52a89) pass DRC, LVS and extraction too. The project's own row on the buffer alone, its voltage gain from o2 (driven through 58 ohm) into 50 ohm at 2.44 GHz, is at least -6 dB and measured -5.50 dB at tt, -5.31 dB at ss_cold and -5.79 dB at ff_hot, and both planted buffer faults are caught (the sink's drain vias left out fail LVS, the sink at L = 0.13 um fails the gain row). Its verdict is SIGNOFF PASS.
 
-CI (`.ci/run`) was run in a clean clone of commit b5330dd with an empty HOME, on 8 cores, with a copy of the shared lock beside it: it exited 0 in 17 min 28 s. `make test` passed 199 tests, and the three configurations gave SIGNOFF PASS, `signoff/lna.toml` with exactly the figures of run E3 (the stretch row iip3_typical printed missed at -7.57 dBm, the planted buffer fault caught). The drawn cells' configurations run beside the amplifier's. `signoff run CONFIG --release` on commit 38bf25a gave SIGNOFF PASS for all three. The commit after b5330dd changes only this README, to name this run.
+CI (`.ci/run`) was run in a clean clone of commit 960d085 with an empty HOME, on 8 cores, with a copy of the shared lock beside it: it exited 0 in 17 min 52 s. `make test` passed 199 tests, and the three configurations gave SIGNOFF PASS, `signoff/lna.toml` with exactly the figures of run E3 (the stretch row iip3_typical printed missed at -7.57 dBm, the planted buffer fault caught). The drawn cells' configurations run beside the amplifier's. `signoff run CONFIG --release` on commit 38bf25a gave SIGNOFF PASS for all three. The commit after 960d085 changes only this README, to name this run. An earlier run on commit b5330dd, before the package subcircuit and the number parser were shared, passed the same way in 17 min 28 s.
 
 Runs outside CI, each recorded in `doc/runs/` with its command and commit:
 
