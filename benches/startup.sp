@@ -17,8 +17,12 @@ Rtrim0 t0 0 1k
 Rtrim1 t1 0 1k
 Rtrim2 t2 bench 1k
 
+* normal mode: en high and lg low, through 1 kohm like the trim pins
+Ren en bench 1k
+Rlg lg 0 1k
+
 Rsource rfin 0 50
-xpkg rfin rfout iref t0 t1 t2 board board 0 package
+xpkg rfin rfout iref t0 t1 t2 en lg board board 0 package
 Rload rfout 0 50
 
 .control

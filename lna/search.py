@@ -80,6 +80,7 @@ def bench_circuit(where, code, core_include=None):
 .options method=gear reltol=1e-4
 .param code={code} vsup={where['vdd']} iref={IREF}
 .param acin=1 acout=0 atone1=0 ftone1=2.43g atone2=0 ftone2=2.45g
+.param enable=1 lowgain=0
 
 * board supply for the package's two supply pins, and the bench's own for the reference
 Vsupply board 0 {{vsup}}
@@ -95,10 +96,16 @@ Rtrim0 pin0 t0 1k
 Rtrim1 pin1 t1 1k
 Rtrim2 pin2 t2 1k
 
+* mode pins, driven through 1 kohm like the trim pins: normal mode is en high, lg low
+Ven pinen 0 {{vsup*enable}}
+Vlg pinlg 0 {{vsup*lowgain}}
+Ren pinen en 1k
+Rlg pinlg lg 1k
+
 * source at 290 K and noiseless load
 Vtone1 tone1 0 dc 0 ac {{acin}} sin(0 {{atone1}} {{ftone1}})
 Vtone2 tone2 tone1 dc 0 sin(0 {{atone2}} {{ftone2}})
-{source_line(where['temp'])}xpkg rfin rfout iref t0 t1 t2 board board 0 package
+{source_line(where['temp'])}xpkg rfin rfout iref t0 t1 t2 en lg board board 0 package
 Rload rfout load 50 noisy=0
 Vload load 0 dc 0 ac {{acout}}
 """

@@ -1,7 +1,7 @@
 * package: a bond wire on each supply pin, the die ground behind four down-bonds to the
 * paddle (vss), Ls and the buffer's decoupling each returned to the paddle on their own, and a
 * pad allowance at each RF pad
-.subckt package rfin rfout iref t0 t1 t2 vdd vddb vss
+.subckt package rfin rfout iref t0 t1 t2 en lg vdd vddb vss
 Lbond_vdd vdd bond_vdd 1n
 Rbond_vdd bond_vdd pin_vdd 0.3
 Lbond_vddb vddb bond_vddb 1n
@@ -20,11 +20,11 @@ Cpad_s1 s1 die_vss 150f
 Cpad_d1 d1 die_vss 150f
 Cpad_rfout rfout die_vss 150f
 
-xtop rfin rfout iref t0 t1 t2 pin_vdd pin_vddb die_vss pin_vssd vss g1 s1 d1 lna_top
+xtop rfin rfout iref t0 t1 t2 en lg pin_vdd pin_vddb die_vss pin_vssd vss g1 s1 d1 lna_top
 .ends package
 
 * the core alone with its coils, in the same package, for the core's own benches
-.subckt package_core rfin iref t0 t1 t2 vdd vss
+.subckt package_core rfin iref t0 t1 t2 en lg vdd vss
 Lbond_vdd vdd bond_vdd 1n
 Rbond_vdd bond_vdd pin_vdd 0.3
 
@@ -37,7 +37,7 @@ Cpad_d1 d1 die_vss 150f
 xlg rfin g1 coil l={lg_value}
 xls s1 vss coil l={ls_value}
 xld d1 pin_vdd coil l={ld_value}
-xcore g1 s1 d1 o2 vbn iref t0 t1 t2 pin_vdd die_vss lna_core
+xcore g1 s1 d1 o2 vbn iref t0 t1 t2 en lg pin_vdd die_vss lna_core
 .ends package_core
 
 * the buffer alone with its decoupling, in the same package, for the buffer's own bench

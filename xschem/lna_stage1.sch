@@ -23,6 +23,13 @@ T {rsil half of the tank
 load, de-Qs the tank} 1140 -245 0 0 0.2 0.2 {}
 T {rppd half, halves the load TC
 and holds IIP3 over temperature} 1140 -355 0 0 0.2 0.2 {}
+T {low gain: about 20 ohm across
+the tank with the switch,
+a 10 dB step ahead of M3} 1680 -300 0 0 0.2 0.2 {}
+T {PMOS switch, source at vdd,
+on when lg is high} 1440 -480 0 0 0.2 0.2 {}
+T {minimum inverter,
+lg to lgb} 1860 -480 0 0 0.2 0.2 {}
 N 0 -80 120 -80 {lab=g1}
 N 120 -20 120 0 {lab=gate}
 N 120 0 400 0 {lab=gate}
@@ -60,6 +67,22 @@ N 640 -120 740 -120 {lab=vss}
 N 740 -120 740 0 {lab=vss}
 N 740 0 740 240 {lab=vss}
 N 0 240 740 240 {lab=vss}
+N 1100 -440 1640 -440 {lab=vdd}
+N 1640 -400 1640 -440 {lab=vdd}
+N 1640 -370 1640 -400 {lab=vdd}
+N 1640 -340 1640 -310 {lab=lgx}
+N 1640 -250 1640 -200 {lab=d1}
+N 1320 -200 1640 -200 {lab=d1}
+N 1640 -440 1820 -440 {lab=vdd}
+N 1820 -400 1820 -440 {lab=vdd}
+N 1820 -370 1820 -400 {lab=vdd}
+N 1820 -340 1820 -310 {lab=lgb}
+N 1820 -310 1820 -280 {lab=lgb}
+N 1820 -250 1820 -220 {lab=vss}
+N 1820 -220 1820 -190 {lab=vss}
+N 1780 -370 1780 -310 {lab=lg}
+N 1780 -310 1780 -250 {lab=lg}
+N 1720 -310 1780 -310 {lab=lg}
 C {ipin.sym} 0 -80 0 0 {name=p1 lab=g1}
 C {iopin.sym} 0 160 0 1 {name=p2 lab=s1}
 C {iopin.sym} 1320 -200 0 0 {name=p3 lab=d1}
@@ -151,3 +174,41 @@ C {lab_wire.sym} 320 0 0 0 {name=l2 lab=gate}
 C {lab_wire.sym} 340 -240 0 0 {name=l3 lab=vfilt}
 C {lab_wire.sym} 640 -60 0 0 {name=l4 lab=casc}
 C {lab_wire.sym} 1100 -280 0 0 {name=l5 lab=dp}
+C {ipin.sym} 1720 -310 0 0 {name=p7 lab=lg}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -370 0 0 {name=M_LG
+l=0.13u
+w=200u
+ng=40
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/rsil.sym} 1640 -280 2 0 {name=R_LG
+w=10u
+l=12u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -370 0 0 {name=M_GP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -250 0 0 {name=M_GN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 -370 0 0 {name=l3 sig_type=std_logic lab=lgb}
+C {lab_pin.sym} 1820 -310 0 1 {name=l4 sig_type=std_logic lab=lgb}
+C {lab_pin.sym} 1820 -190 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1640 -325 0 0 {name=l6 lab=lgx}

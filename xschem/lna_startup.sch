@@ -17,6 +17,11 @@ T {holds the loop PMOS
 off without I_REF} 1140 -250 0 0 0.2 0.2 {}
 T {35 units: a copy of I_REF
 limits the pull-down} 1140 170 0 0 0.2 0.2 {}
+T {minimum inverter,
+en to enb} 1440 -250 0 0 0.2 0.2 {}
+T {returns the iref line to vss
+when en is low: 20 uA
+at a few mV stops every mirror} 1720 170 0 0 0.2 0.2 {}
 N 0 -420 220 -420 {lab=vdd}
 N 220 -420 520 -420 {lab=vdd}
 N 520 -420 820 -420 {lab=vdd}
@@ -63,6 +68,23 @@ N 1120 120 1120 150 {lab=vss}
 N 1120 150 1120 320 {lab=vss}
 N 0 320 820 320 {lab=vss}
 N 820 320 1120 320 {lab=vss}
+N 1120 -420 1420 -420 {lab=vdd}
+N 1420 -330 1420 -420 {lab=vdd}
+N 1420 -300 1420 -330 {lab=vdd}
+N 1420 -270 1420 -100 {lab=enb}
+N 1420 -100 1420 90 {lab=enb}
+N 1420 -100 1660 -100 {lab=enb}
+N 1660 -100 1660 120 {lab=enb}
+N 1420 120 1420 150 {lab=vss}
+N 1420 150 1420 320 {lab=vss}
+N 1120 320 1420 320 {lab=vss}
+N 1700 120 1700 150 {lab=vss}
+N 1700 150 1700 320 {lab=vss}
+N 1420 320 1700 320 {lab=vss}
+N 1700 60 1700 90 {lab=iref}
+N 0 400 1380 400 {lab=en}
+N 1380 120 1380 400 {lab=en}
+N 1380 -300 1380 120 {lab=en}
 C {ipin.sym} 0 120 0 0 {name=p1 lab=iref}
 C {ipin.sym} 0 240 0 0 {name=p2 lab=va}
 C {opin.sym} 1300 -160 0 0 {name=p3 lab=pg}
@@ -150,3 +172,30 @@ C {lab_wire.sym} 330 -100 0 0 {name=l7 lab=z}
 C {lab_wire.sym} 640 -200 0 0 {name=l8 lab=y}
 C {lab_wire.sym} 960 -80 0 0 {name=l9 lab=sn}
 C {lab_wire.sym} 1120 20 0 0 {name=l10 lab=nl}
+C {ipin.sym} 0 400 0 0 {name=p6 lab=en}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M_EP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=M_EN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 120 0 0 {name=M_OFF
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 60 0 1 {name=l11 sig_type=std_logic lab=iref}
+C {lab_wire.sym} 1540 -100 0 0 {name=l12 lab=enb}
