@@ -28,6 +28,9 @@ RECORD = 100e-9
 VOD_SPAN = 0.05
 VOD_STEPS = 10
 
+# largest transient step: 4 ps moved IIP3 by under 0.01 dB against 2 ps (make twotone-step)
+TRAN_STEP = "4p"
+
 # loop opened between ota and pg, injection of 1 V or 1 A
 OPEN_CORE = ROOT / "benches/lna_core_open.spice"
 CORE = f"{search.TOP}.xcore"
@@ -154,7 +157,7 @@ def noise(where, choice):
 def transient_control(where, tones, stop, record="tran.txt"):
     sources = "".join(f"alterparam {name}={value}\n" for name, value in tones.items())
     return (at_corner(where, sources)
-            + f"tran 2p {stop} 0 2p\nwrdata {record} v(rfout)\n")
+            + f"tran {TRAN_STEP} {stop} 0 {TRAN_STEP}\nwrdata {record} v(rfout)\n")
 
 
 def two_tones(power):
@@ -423,7 +426,7 @@ def model_transient_control(where, power, drives):
     for block, values in cases.items():
         sources = "".join(f"alterparam {name}={value:.6g}\n" for name, value in values.items())
         lines.append(at_corner(where, block_input("amplifier") + sources)
-                     + f"tran 2p {TWO_TONE_STOP} 0 2p\nwrdata tran_{block}.txt {BLOCK_NODES[block]}\n")
+                     + f"tran {TRAN_STEP} {TWO_TONE_STOP} 0 {TRAN_STEP}\nwrdata tran_{block}.txt {BLOCK_NODES[block]}\n")
     return "".join(lines)
 
 

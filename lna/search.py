@@ -6,6 +6,7 @@ import re
 
 import numpy as np
 
+from lna.errors import MeasurementError
 from lna.ngspice import read_wrdata, values_from_log
 from lna.taylor import predicted_iip3_dbm, refer_to_input, taylor_coefficients
 from lna.trim import choose_gain_code
@@ -127,7 +128,9 @@ def search_control():
     low, high = IREF * (1 - SEARCH_SPAN), IREF * (1 + SEARCH_SPAN)
     lines = [CONTROL_SETUP]
     for code in CODES:
-        lines.append(nominal_point(code, f"code{code}"))
+        # the sweep passes through I_REF, so it gives the operating point too
+        lines.append(f"alterparam code={code}\nalterparam vsup={SEARCH_VDD}\nreset\n"
+                     f"option temp={SEARCH_TEMP}\n")
         lines.append(f"dc Iref {low:.4g} {high:.4g} {SEARCH_STEP:.4g}\n")
         lines.append(f"wrdata sweep_{code}.txt v({VA_NODE}) {M1_CURRENT}\n")
         lines.append("ac lin 1 2.44g 2.44g\n")
@@ -138,10 +141,12 @@ def search_control():
 
 
 def code_figures(workdir, log, code):
-    printed = values_from_log(log, (f"code{code}_va", f"code{code}_im1", f"match_{code}",
-                                    f"gain_{code}"))
-    _, (sweep_va, sweep_im1) = read_wrdata(workdir / f"sweep_{code}.txt", 2)
-    va, im1 = printed[f"code{code}_va"], printed[f"code{code}_im1"]
+    printed = values_from_log(log, (f"match_{code}", f"gain_{code}"))
+    reference, (sweep_va, sweep_im1) = read_wrdata(workdir / f"sweep_{code}.txt", 2)
+    nominal = int(np.argmin(np.abs(reference - IREF)))
+    if abs(reference[nominal] / IREF - 1) > 1e-6:
+        raise MeasurementError(f"sweep of code {code} does not pass through I_REF")
+    va, im1 = sweep_va[nominal], sweep_im1[nominal]
     order = np.argsort(sweep_va)
     fit = taylor_coefficients(sweep_va[order], sweep_im1[order], va)
     # the measured gain from the matched input to M1's gate-source is 2 Q_in

@@ -42,9 +42,12 @@ def test_search_and_measurement_share_one_die(tmp_path, capsys):
     where = die(tmp_path / "seed3", 3)
     choice = search.trim_search(where, rfbench.run_deck)
     rfbench.check_same_die(where, measured_check(where, choice.code), choice)
-    printed = capsys.readouterr().out
-    assert "same_die_va_diff_mv = 0.000000" in printed
-    assert "same_die_im1_diff_pct = 0.000000" in printed
+    # the search reads its point off the I_REF sweep, the measurement from an operating
+    # point: they agree to the solver's tolerance, where another die is millivolts away
+    printed = values_from_log(capsys.readouterr().out,
+                              ("same_die_va_diff_mv", "same_die_im1_diff_pct"))
+    assert abs(printed["same_die_va_diff_mv"]) < 1e-3
+    assert abs(printed["same_die_im1_diff_pct"]) < 1e-3
 
 
 def test_another_die_is_caught(tmp_path):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lna import MeasurementError, choose_code, choose_gain_code
+from lna import MeasurementError, choose_code, choose_gain_code, search
 
 # c1/I_D of M1 in 1/V, falling as the code raises the overdrive
 FALLING = [9.8, 9.2, 8.7, 8.3, 7.9, 7.6, 7.3, 7.0]
@@ -114,3 +114,23 @@ def test_gain_code_bad_input_fails():
 def test_gain_code_empty_input_fails():
     with pytest.raises(MeasurementError):
         choose_gain_code([], 15.0)
+
+
+def sweep_record(folder, references):
+    rows = [f"{i:.6e} {0.69 + i * 1e3:.6e} {i:.6e} {7.4e-3 + i * 100:.6e}" for i in references]
+    (folder / "sweep_0.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_operating_point_is_read_at_the_reference_current(tmp_path):
+    references = [search.IREF * (1 + step / 40) for step in range(-12, 13)]
+    sweep_record(tmp_path, references)
+    figures = search.code_figures(tmp_path, "match_0 = 2.2\ngain_0 = 15.1\n", 0)
+    assert figures.va == pytest.approx(0.69 + search.IREF * 1e3, abs=1e-6)
+    assert figures.im1 == pytest.approx(7.4e-3 + search.IREF * 100, rel=1e-6)
+
+
+def test_sweep_that_misses_the_reference_current_fails(tmp_path):
+    references = [search.IREF * (1 + step / 40) + 0.25e-6 for step in range(-12, 13)]
+    sweep_record(tmp_path, references)
+    with pytest.raises(MeasurementError, match="does not pass through I_REF"):
+        search.code_figures(tmp_path, "match_0 = 2.2\ngain_0 = 15.1\n", 0)
