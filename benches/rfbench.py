@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lna import loop, model, search  # noqa: E402
+from lna import loop, model, search, wakeup  # noqa: E402
 from lna import compression  # noqa: E402
 from lna.errors import MeasurementError  # noqa: E402
 from lna.ngspice import read_wrdata, values_from_log  # noqa: E402
@@ -530,9 +530,121 @@ def p1db_bench(where, choice):
     print(f"settle_drift_db = {drift:.4f}")
 
 
+# Enable pin. en is driven by a PWL of its own; its DC level stays high, so the search's
+# and the same-die check's operating points are the normal mode's.
+PROBE_CORE = ROOT / "benches/lna_core_probe.spice"
+ENABLE_LINE = "Ven pinen 0 {vsup*enable}\n"
+WAKEUP_PROBES = {"m1": search.M1_CURRENT, "m3": f"i(v.{CORE}.vstage2)",
+                 "m5": f"i(l.{search.PACKAGE}.lbond_vddb)"}
+CALIBRATION_FACTORS = [step / 100 for step in range(90, 111)]
+
+
+def enable_circuit(where, code, schedule, extra=""):
+    circuit = search.bench_circuit(where, code, core_include=PROBE_CORE)
+    if circuit.count(ENABLE_LINE) != 1:
+        raise MeasurementError("the bench circuit has no single en source to drive")
+    circuit = circuit.replace(ENABLE_LINE,
+                              f"Ven pinen 0 dc {{vsup*enable}} pwl({schedule.waveform()})\n")
+    return (circuit + extra + ".control\n" + search.CONTROL_SETUP + search.same_die_check(code)
+            + ".endc\n.end\n")
+
+
+def with_control(deck, control):
+    return deck.replace(".endc\n.end\n", control + ".endc\n.end\n")
+
+
+def enable_bench(where, choice):
+    schedule = wakeup.BIAS
+    probes = " ".join(WAKEUP_PROBES[name] for name in wakeup.PROBES)
+    control = (at_corner(where)
+               + f"tran {wakeup.LARGEST_STEP:g} {schedule.stop:g} 0 {wakeup.LARGEST_STEP:g}\n"
+               + f"wrdata enable.txt i(vsupply) i(vbench) v(iref) {probes}\n")
+    log = run_deck(where["dir"], "enable",
+                   with_control(enable_circuit(where, choice.code, schedule), control))
+    check_same_die(where, log, choice)
+
+    record = wakeup.read_enable_record(where["dir"] / "enable.txt", schedule)
+    # the off figures go out first, so that a wake-up that never settles still leaves them
+    # in the log before the bench fails
+    off = wakeup.off_figures(*record[:4], schedule)
+    print(f"off_current_ua = {off.off_current * 1e6:.4f}")
+    print(f"iref_off_ua = {off.iref_off_current * 1e6:.4f}")
+    print(f"iref_off_mv = {off.iref_off_voltage * 1e3:.4f}", flush=True)
+
+    figures = wakeup.enable_figures(*record, schedule)
+    print(f"wakeup_us = {figures.wakeup * 1e6:.4f}")
+    print(f"wakeup_first_us = {figures.first.time * 1e6:.4f}")
+    print(f"wakeup_second_us = {figures.second.time * 1e6:.4f}")
+    for label, result in (("first", figures.first), ("second", figures.second)):
+        for name in wakeup.PROBES:
+            print(f"wakeup_{label}_{name}_us = {result.times[name] * 1e6:.4f}")
+    for name in wakeup.PROBES:
+        print(f"i_{name}_ma = {figures.settled[name] * 1e3:.5f}")
+    print(f"supply_on_ma = {figures.supply_on * 1e3:.4f}")
+
+
+def wakeup_calibration(where, choice):
+    """Gain at 2.44 GHz and the three stage currents over a step of I_REF, code held."""
+    lines = []
+    for index, factor in enumerate(CALIBRATION_FACTORS):
+        names = " ".join(f"cal_{name}_{index}" for name in wakeup.PROBES)
+        lines.append(at_corner(where, f"alterparam iref={search.IREF * factor:.6g}\n") + "op\n")
+        lines.extend(f"let cal_{name}_{index} = {WAKEUP_PROBES[name]}\n" for name in wakeup.PROBES)
+        lines.append(f"print {names}\nac lin 1 2.44g 2.44g\n"
+                     f"let cal_gain_{index} = db(2 * mag(v(rfout)) / mag(v(tone1)))\n"
+                     f"print cal_gain_{index}\n")
+    log = run_deck(where["dir"], "calibration",
+                   with_control(enable_circuit(where, choice.code, wakeup.BIAS), "".join(lines)))
+    check_same_die(where, log, choice)
+    count = len(CALIBRATION_FACTORS)
+    printed = values_from_log(log, [f"cal_{name}_{index}" for index in range(count)
+                                    for name in ("gain",) + wakeup.PROBES])
+    gains = [printed[f"cal_gain_{index}"] for index in range(count)]
+    currents = {name: [printed[f"cal_{name}_{index}"] for index in range(count)]
+                for name in wakeup.PROBES}
+    bounds = wakeup.current_bounds(CALIBRATION_FACTORS, gains, currents)
+    centre = CALIBRATION_FACTORS.index(1.0)
+    print(f"cal_gain_db = {gains[centre]:.4f}")
+    for name in wakeup.PROBES:
+        print(f"cal_i_{name}_ma = {currents[name][centre] * 1e3:.5f}")
+        print(f"cal_bound_{name}_pct = {bounds[name] * 100:.4f}")
+
+
+def rf_wakeup(where, choice):
+    """One 2.44 GHz tone at -30 dBm through both wake-ups of the RF schedule, 2 ps steps."""
+    schedule = wakeup.RF
+    tones = {"atone1": tone_emf(-30), "ftone1": 2.44e9, "atone2": 0}
+    control = transient_control(where, tones, f"{schedule.stop:g}", record="rf_wakeup.txt")
+    log = run_deck(where["dir"], "rf_wakeup",
+                   with_control(enable_circuit(where, choice.code, schedule), control))
+    check_same_die(where, log, choice)
+    time, (output,) = read_wrdata(where["dir"] / "rf_wakeup.txt", 1)
+    ends, amplitude = wakeup.tone_envelope(time, output, 2.44e9)
+    if np.any(amplitude <= 0):
+        raise MeasurementError("the tone vanishes in a window")
+    gain = 20 * np.log10(2 * amplitude / tone_emf(-30))
+    final = float(np.mean(gain[ends > schedule.stop - wakeup.SETTLED_WINDOW]))
+    low, high = final - wakeup.GAIN_ERROR_DB, final + wakeup.GAIN_ERROR_DB
+    first = wakeup.settling_time(ends, gain, schedule.first_rise, schedule.fall, low, high,
+                                 hold=wakeup.SETTLED_WINDOW)
+    second = wakeup.settling_time(ends, gain, schedule.second_rise, ends[-1], low, high,
+                                  hold=wakeup.SETTLED_WINDOW)
+    print(f"rf_gain_db = {final:.4f}")
+    print(f"rf_gain_off_db = {float(np.max(gain[ends < schedule.first_rise])):.4f}")
+    print(f"rf_wakeup_first_us = {first * 1e6:.4f}")
+    print(f"rf_wakeup_second_us = {second * 1e6:.4f}")
+    print(f"rf_wakeup_us = {max(first, second) * 1e6:.4f}")
+
+
 BENCHES = {"sparam": sparam, "noise": noise, "tran": tran, "twotone": twotone, "vod": vod,
            "loop": loop_bench, "model": model_bench, "p1db": p1db_bench}
 CORES = {"loop": OPEN_CORE}
+BENCHES["enable"] = enable_bench
+CORES["enable"] = PROBE_CORE
+BENCHES["wakeup_calibration"] = wakeup_calibration
+CORES["wakeup_calibration"] = PROBE_CORE
+BENCHES["rf_wakeup"] = rf_wakeup
+CORES["rf_wakeup"] = PROBE_CORE
 
 
 def main(argv):

@@ -43,7 +43,7 @@ proc draw_lna_core {} {
     draw::place lna_bias xbias 0 0
     draw::place lna_stage1 xstage1 0 110
     draw::place lna_stage2 xstage2 108 122
-    draw::place lna_startup xstartup -24 $core::bottom 1
+    draw::place lna_startup xstartup -26 $core::bottom 1
     draw::place lna_decap xdecap 20 235
 
     lassign $core::vss_bus vss1 vss2
@@ -127,6 +127,12 @@ proc draw_lna_core {} {
             draw::via 4 5 $track -4.5 [expr {$track + 0.5}] -3.5
         }
     }
+
+    # en: the start-up's own track ends on the core's lower edge
+    lassign [core::at lna_startup en] x1 y1 x2 y2
+    draw::rect metal5 $x1 $core::bottom $x2 [expr {$core::bottom + 1.0}]
+    draw::via 4 5 $x1 $core::bottom $x2 [expr {$core::bottom + 1.0}]
+    draw::pin en metal5 $x1 $core::bottom $x2 [expr {$core::bottom + 1.0}]
 
     # d1 between the stages on Metal5
     lassign [core::at lna_stage1 d1] x1 y1 x2 y2

@@ -4,7 +4,8 @@
 namespace eval startup {
     variable tracks {
         vss {5.0 7.0} vdd {7.5 9.5} iref {10.0 10.5} va {11.0 11.5} pg {12.0 12.5}
-        sn {13.0 13.5} nl {14.0 14.5} z {15.0 15.5} y {16.0 16.5}
+        sn {13.0 13.5} nl {14.0 14.5} z {15.0 15.5} y {16.0 16.5} en {17.0 17.5}
+        enb {18.0 18.5}
     }
 }
 
@@ -100,6 +101,9 @@ proc draw_lna_startup {} {
     # device row, left to right
     set x 3.0
     foreach {kind name w l nf drain gate source} {
+        sg13_lv_pmos M_EP 1 0.13 1 enb en vdd
+        sg13_lv_nmos M_EN 1 0.13 1 enb en vss
+        sg13_lv_nmos M_OFF 2 0.13 1 iref enb vss
         sg13_lv_pmos M_SP 0.3 10 1 sn vss vdd
         sg13_lv_nmos M_SN 1 0.13 1 sn va vss
         sg13_lv_nmos M_SW 2 0.13 1 pg sn nl

@@ -19,9 +19,12 @@ T {35 units: a copy of I_REF
 limits the pull-down} 1140 170 0 0 0.2 0.2 {}
 T {minimum inverter,
 en to enb} 1440 -250 0 0 0.2 0.2 {}
+T {minimum: its only load
+is M_OFF's gate} 1440 170 0 0 0.2 0.2 {}
 T {returns the iref line to vss
-when en is low: 20 uA
-at a few mV stops every mirror} 1720 170 0 0 0.2 0.2 {}
+when en is low: 20 uA at 5 to
+9 mV stops every mirror; leaks
+2 nA of I_REF at ff_hot_wcs} 1720 170 0 0 0.2 0.2 {}
 N 0 -420 220 -420 {lab=vdd}
 N 220 -420 520 -420 {lab=vdd}
 N 520 -420 820 -420 {lab=vdd}
