@@ -1,0 +1,46 @@
+# Enable pin and its bench
+
+The enable pin en turns the amplifier off while I_REF keeps flowing into the iref pin. In lna_startup a minimum inverter (M_EP, M_EN) makes enb, and with en low the switch M_OFF (2 um by 0.13 um) returns the iref line to vss. The 20 uA from the pin then flows through M_OFF at 5 to 9 mV, so every mirror of the bias stops, and the start-up's pull-up M_PU holds the loop PMOS off as it does with I_REF = 0. With en high M_OFF leaks about 2 nA of I_REF at ff_hot_wcs (0.01 percent), so the trim picks the same codes as before (4, 3, 3, 7, 6, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs on the schematic leaves).
+
+| device | size | why |
+|---|---|---|
+| M_EP, M_EN | 1 um by 0.13 um | minimum inverter; its only load is M_OFF's gate |
+| M_OFF | 2 um by 0.13 um | 20 uA at 5 to 9 mV with en low; 2 nA of leakage with en high at ff_hot_wcs |
+
+In the layout the three devices sit at the left end of the start-up's row, with two more Metal4 tracks (en and enb) above the others. The start-up is placed 2 um further left in the core to make room for them, and en leaves the core on its lower edge, where its track ends, on Metal5 like iref and the trim pins.
+
+## The enable bench
+
+`python3 benches/rfbench.py enable` runs the trim search and then one bias-only transient at the corner, with the largest step 1 ns and no RF tone. en is low from the start, rises at 1 us, falls at 4 us and rises again at 4.3 us, and the run stops at 7.3 us. en is driven by a PWL whose DC value stays high, so the search's and the same-die check's operating points are the normal mode's, and the transient starts from the off state.
+
+The off current is the board supply's current (vdd and vddb together) averaged over the 500 ns before en rises. The iref pin's own current and voltage over the same time are printed apart (iref_off_ua, iref_off_mv).
+
+Each wake-up is the time from en rising until M1's, M3's and M5's currents stay within their bounds around the settled value, which is the average over the last 200 ns of the run. wakeup_us is the later of the two wake-ups. The currents are probed outside the leaves, because an extracted leaf renames its devices:
+
+| current | probe |
+|---|---|
+| M1 | Ls, `i(l.xpkg.xtop.xls.l1)` |
+| M3 | a 0 V source in stage 2's supply (`benches/lna_core_probe.spice`), since R_L2 is stage 2's only DC path from vdd |
+| M5 | the buffer's bond wire, `i(l.xpkg.lbond_vddb)` |
+
+A wake-up must stay settled for the last 500 ns of its window, or the bench fails. The off figures are printed before the wake-ups are measured, so a run whose wake-up fails still shows them in its log.
+
+## Current bounds
+
+The bounds come from `make wakeup-calibration`, which steps I_REF from 0.90 to 1.10 of 20 uA at each corner with the code held and reads the gain at 2.44 GHz and the three currents from the AC bench. For each current we take its fractional change where the gain has moved 0.5 dB, on the nearer side, and `lna/wakeup.py` keeps the tightest over the seven corners (about 5.9 percent for M1, 5.4 percent for M3 and 6.0 percent for M5, at ff_hot_wcs). The step moves the three currents together, as a slow wake-up does, so with every current within its bound the gain error of all three together is within 0.5 dB to first order.
+
+## Figures
+
+On the schematic leaves (`signoff sim signoff/lna.toml enable --corner CORNER --schematic`, commit 42fe733):
+
+| corner | off current | iref pin, off | wake-up, first | wake-up, second |
+|---|---|---|---|---|
+| tt | 0.36 uA | 20.01 uA at 6.6 mV | 0.58 us | 0.44 us |
+| ss_hot | 1.18 uA | 20.01 uA at 9.3 mV | 0.98 us | 0.53 us |
+| ss_cold | 0.006 uA | 20.01 uA at 7.9 mV | 0.62 us | 0.50 us |
+| ss_hot_bcs | 1.18 uA | 20.01 uA at 9.3 mV | 0.65 us | 0.38 us |
+| ff_cold | 0.26 uA | 20.01 uA at 5.3 mV | 0.46 us | 0.38 us |
+| ff_hot_wcs | 15.4 uA | 20.01 uA at 8.3 mV | 1.03 us | 0.55 us |
+| ff_cold_wcs | 0.26 uA | 20.01 uA at 5.3 mV | 0.63 us | 0.52 us |
+
+M1 is the last current to settle at every corner. The second wake-up, after 300 ns off, is faster because the bias has not fully discharged. The off-current row holds at tt only, and the note "Off current at the hot corners" explains the hot corners.
