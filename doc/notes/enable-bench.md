@@ -27,7 +27,7 @@ A wake-up must stay settled for the last 500 ns of its window, or the bench fail
 
 ## Current bounds
 
-The bounds come from `make wakeup-calibration`, which steps I_REF from 0.90 to 1.10 of 20 uA at each corner with the code held and reads the gain at 2.44 GHz and the three currents from the AC bench. For each current we take its fractional change where the gain has moved 0.5 dB, on the nearer side, and `lna/wakeup.py` keeps the tightest over the seven corners (about 5.9 percent for M1, 5.4 percent for M3 and 6.0 percent for M5, at ff_hot_wcs). The step moves the three currents together, as a slow wake-up does, so with every current within its bound the gain error of all three together is within 0.5 dB to first order.
+The bounds come from `make wakeup-calibration`, which steps I_REF from 0.90 to 1.10 of 20 uA at each corner with the code held and reads the gain at 2.44 GHz and the three currents from the AC bench. For each current we take its fractional change where the gain has moved 0.5 dB, on the nearer side, and `lna/wakeup.py` keeps the tightest over the seven corners (5.87 percent for M1 and 5.42 percent for M3 at ff_hot_wcs, 5.96 percent for M5 at ff_cold_wcs, on the schematic leaves, commit 96ecc29). The step moves the three currents together, as a slow wake-up does, so with every current within its bound the gain error of all three together is within 0.5 dB to first order.
 
 ## Figures
 
