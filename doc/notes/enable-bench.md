@@ -31,7 +31,7 @@ The bounds come from `make wakeup-calibration`, which steps I_REF from 0.90 to 1
 
 ## Figures
 
-On the schematic leaves (`signoff sim signoff/lna.toml enable --corner CORNER --schematic`, commit 42fe733):
+On the schematic leaves, from `signoff sim signoff/lna.toml enable --corner CORNER --schematic` with the bounds above, run on the tree that became commit 42fe733. The runs at tt, ss_cold and ff_hot_wcs were repeated on commit 7296f0c with the same figures, at about 17 s of one core a corner, trim search included.
 
 | corner | off current | iref pin, off | wake-up, first | wake-up, second |
 |---|---|---|---|---|
