@@ -154,10 +154,10 @@ def noise(where, choice):
     print(f"nf_db = {worst_noise_figure(frequency, inoise):.4f}")
 
 
-def transient_control(where, tones, stop, record="tran.txt"):
+def transient_control(where, tones, stop, record="tran.txt", step=TRAN_STEP):
     sources = "".join(f"alterparam {name}={value}\n" for name, value in tones.items())
     return (at_corner(where, sources)
-            + f"tran {TRAN_STEP} {stop} 0 {TRAN_STEP}\nwrdata {record} v(rfout)\n")
+            + f"tran {step} {stop} 0 {step}\nwrdata {record} v(rfout)\n")
 
 
 def two_tones(power):
@@ -617,7 +617,8 @@ def rf_wakeup(where, choice):
     """One 2.44 GHz tone at -30 dBm through both wake-ups of the RF schedule, 2 ps steps."""
     schedule = wakeup.RF
     tones = {"atone1": tone_emf(-30), "ftone1": 2.44e9, "atone2": 0}
-    control = transient_control(where, tones, f"{schedule.stop:g}", record="rf_wakeup.txt")
+    control = transient_control(where, tones, f"{schedule.stop:g}", record="rf_wakeup.txt",
+                                step="2p")
     log = run_deck(where["dir"], "rf_wakeup",
                    with_control(enable_circuit(where, choice.code, schedule), control))
     check_same_die(where, log, choice)
