@@ -17,7 +17,8 @@ from lna import compression  # noqa: E402
 from lna.errors import MeasurementError  # noqa: E402
 from lna.ngspice import read_wrdata, values_from_log  # noqa: E402
 from lna.noise import worst_noise_figure  # noqa: E402
-from lna.sparam import network_from_drives, sparameter_figures, worst_stability  # noqa: E402
+from lna.sparam import (forward_s21_db, gain_step_db, network_from_drives,  # noqa: E402
+                        sparameter_figures, stability_figures, worst_stability)
 from lna.taylor import taylor_coefficients  # noqa: E402
 from lna.twotone import block_two_tone, tone_gain_db, two_tone_iip3  # noqa: E402
 from lna.trim import choose_gain_code  # noqa: E402
@@ -140,6 +141,50 @@ def network(workdir, prefix, code):
     if not np.array_equal(frequency.real, reverse_frequency.real):
         raise MeasurementError("forward and reverse runs differ in frequency")
     return network_from_drives(frequency.real, forward, reverse, z0=50.0)
+
+
+# low gain: lg high through its 1 kohm, same die and code as the high-gain search
+LOWGAIN = "alterparam lowgain=1\n"
+FORWARD = "alterparam acin=1\nalterparam acout=0\n"
+REVERSE = "alterparam acin=0\nalterparam acout=1\n"
+
+
+def lowgain_control(where, code):
+    return (at_corner(where, FORWARD) + "ac lin 17 2.40g 2.48g\n"
+            "wrdata high_band_forward.txt v(rfin) v(rfout)\n"
+            + at_corner(where, LOWGAIN + FORWARD)
+            + "ac dec 100 100meg 20g\n"
+            f"wrdata lg_forward_{code}.txt v(rfin) v(rfout)\n"
+            "ac lin 17 2.40g 2.48g\n"
+            f"wrdata lg_band_forward_{code}.txt v(rfin) v(rfout)\n"
+            "noise v(rfout) vtone1 lin 17 2.40g 2.48g\n"
+            "setplot previous\nwrdata lg_noise.txt inoise_spectrum\n"
+            + at_corner(where, LOWGAIN + REVERSE)
+            + "ac dec 100 100meg 20g\n"
+            f"wrdata lg_reverse_{code}.txt v(rfin) v(rfout)\n"
+            "ac lin 17 2.40g 2.48g\n"
+            f"wrdata lg_band_reverse_{code}.txt v(rfin) v(rfout)\n")
+
+
+def lowgain_bench(where, choice):
+    code = choice.code
+    log = run_deck(where["dir"], "lowgain", measurement_deck(where, code,
+                                                             lowgain_control(where, code)))
+    check_same_die(where, log, choice)
+    frequency, forward = read_wrdata(where["dir"] / "high_band_forward.txt", 2,
+                                     complex_values=True)
+    high_s21 = forward_s21_db(frequency.real, forward)
+    band = sparameter_figures(network(where["dir"], "lg_band_", code),
+                              stability_band=(2.40e9, 2.48e9))
+    k_min, delta_max = stability_figures(network(where["dir"], "lg_", code))
+    noise_frequency, (inoise,) = read_wrdata(where["dir"] / "lg_noise.txt", 1)
+    print(f"lg_high_s21_db = {high_s21:.4f}")
+    print(f"lg_step_db = {gain_step_db(high_s21, band.s21_min_db):.4f}")
+    print(f"lg_s21_db = {band.s21_min_db:.4f}")
+    print(f"lg_s11_db = {band.s11_max_db:.4f}")
+    print(f"lg_k_min = {k_min:.5f}")
+    print(f"lg_delta_max = {delta_max:.5f}")
+    print(f"lg_nf_db = {worst_noise_figure(noise_frequency, inoise):.4f}")
 
 
 def noise(where, choice):
@@ -427,6 +472,40 @@ def model_transient_control(where, power, drives):
     return "".join(lines)
 
 
+# The low-gain two-tone is driven 10 dB harder than the high-gain one, so that its IM3
+# products stay as far above the simulator's floor.
+LOWGAIN_TONE_STEP_DB = 10.0
+
+
+def lowgain_transient_control(where, power):
+    sources = "".join(f"alterparam {name}={value:.6g}\n" for name, value in two_tones(power).items())
+    return (at_corner(where, LOWGAIN + block_input("amplifier") + sources)
+            + f"tran 2p {TWO_TONE_STOP} 0 2p\nwrdata tran_lowgain.txt {BLOCK_NODES['amplifier']}\n")
+
+
+def lowgain_model(where, choice, code, sides):
+    """Stage 1 from the amplifier's own two-tone in low gain, stage 2 and the buffer as in
+    high gain (lg does not reach them), and the cascade against the same two-tone."""
+    power = input_power_dbm() + LOWGAIN_TONE_STEP_DB
+    log = run_deck(where["dir"], "model_lowgain", measurement_deck(
+        where, choice.code, f"alterparam code={code}\n" + lowgain_transient_control(where, power),
+        extra=BLOCK_DRIVES))
+    check_same_die(where, log, choice, report=False)
+    time, (emf, d1, _, rfout) = read_wrdata(where["dir"] / "tran_lowgain.txt", 4)
+    amplifier = two_tone_iip3(time, rfout, *TONES, power, load=50.0, settle=SETTLE, record=RECORD)
+    first = block_two_tone(time, emf, d1, *TONES)
+    lowgain_sides = {side: [model.Stage("stage1", first.gain[side], iip3_v=first.iip3_v[side]),
+                            *sides[side][1:]]
+                     for side in model.SIDES}
+    estimate = model.cascade_iip3_dbm(lowgain_sides)
+    print(f"lg_iip3_dbm = {amplifier.iip3_dbm:.4f}")
+    print(f"lg_model_iip3_dbm = {estimate:.4f}")
+    print(f"lg_iip3_error_db = {abs(estimate - amplifier.iip3_dbm):.4f}")
+    print(f"lg_gain_db = {amplifier.gain_db:.4f}")
+    print(f"lg_stage1_gain_db = {20 * np.log10(min(first.gain.values())):.4f}")
+    print(f"lg_stage1_iip3_dbm = {model.emf_to_dbm(min(first.iip3_v.values())):.4f}")
+
+
 def measured_code(choice):
     """The trimmed code, or the bench parameter code of a recorded sweep (same die)."""
     text = os.environ.get("SIGNOFF_CODE")
@@ -489,6 +568,8 @@ def model_bench(where, choice):
         print(f"{name}_iip3_mv = {min(block.iip3_v.values()) * 1e3:.4f}")
         print(f"{name}_noise_nv = {np.sqrt(at(runs, stage_noise_array, 2.44e9)) * 1e9:.4f}")
 
+    lowgain_model(where, choice, code, sides)
+
 
 # one 2.44 GHz tone at each power, a coarse pass and then a fine one around its estimate
 P1DB_FREQUENCY = 2.44e9
@@ -532,6 +613,7 @@ def p1db_bench(where, choice):
 
 BENCHES = {"sparam": sparam, "noise": noise, "tran": tran, "twotone": twotone, "vod": vod,
            "loop": loop_bench, "model": model_bench, "p1db": p1db_bench}
+BENCHES["lowgain"] = lowgain_bench
 CORES = {"loop": OPEN_CORE}
 
 

@@ -143,6 +143,12 @@ proc draw_lna_core {} {
     draw::rect metal3 $x2 $y1 $right $y2
     draw::pin vbn metal3 [expr {$right - 1.0}] $y1 $right $y2
 
+    # lg from stage 1 out to the right edge, across the buses on Metal4
+    lassign [core::at lna_stage1 lg] x1 y1 x2 y2
+    draw::via 3 4 $x1 $y1 $x2 $y2
+    draw::rect metal4 $x1 $y1 $right $y2
+    draw::pin lg metal4 [expr {$right - 1.0}] $y1 $right $y2
+
     # the rest of the core's ports, over the leaves' own pins
     foreach pin {g1 s1} {
         lassign [draw::pin_at lna_stage1 $pin] layer x1 y1 x2 y2

@@ -15,6 +15,88 @@ proc stage1::tie {x1 y1 x2 y2} {
     draw::rect metal1 $x1 $y1 $x2 $y2
 }
 
+# Low-gain switch right of C_F, above stage 2 in the core: R_LG from d1, M_LG to vdd and
+# the inverter that drives its gate, with lg on the right edge
+proc stage1::low_gain {} {
+    # d1 up the right edge on TopMetal1, clear of C_F's top plates, and down to R_LG's
+    # lower head
+    draw::rect metal6 86.5 2.0 91.0 55.0
+    draw::rect metal6 86.5 51.3 103.5 55.0
+    draw::rect metal3 93.5 51.5 103.5 55.6
+    draw::via 3 6 93.8 51.8 103.2 54.7
+    draw::device rsil R_LG 98.5 60.0 w 10 l 9 bar 0 guard 0
+    draw::via 2 3 93.7 55.16 103.3 55.44
+
+    # lgx: R_LG's upper head to M_LG's drains
+    set cx 125.0
+    set cy 67.0
+    draw::via 2 3 93.7 64.56 103.3 64.84
+    draw::rect metal3 93.5 64.4 113.0 66.8
+    draw::device sg13_lv_pmos M_LG $cx $cy w 5 l 0.13 nf 48 guard 1
+    draw::rect metal3 [expr {[draw::stripe $cx 0.13 48 0] - 0.1}] [expr {$cy - 2.2}] \
+        [expr {[draw::stripe $cx 0.13 48 48] + 0.1}] [expr {$cy - 0.2}]
+    for {set i 0} {$i <= 48} {incr i} {
+        set x [draw::stripe $cx 0.13 48 $i]
+        if {$i % 2 == 0} {
+            draw::via 2 3 [expr {$x - 0.1}] [expr {$cy + 0.45}] [expr {$x + 0.1}] [expr {$cy + 2.0}]
+        } else {
+            draw::via 2 3 [expr {$x - 0.1}] [expr {$cy - 2.0}] [expr {$x + 0.1}] [expr {$cy - 0.4}]
+        }
+    }
+
+    # sources and the n-well ring (at its sides, clear of the gate pads) on a Metal3 plate
+    # up to the vdd rail, 0.6 um above the drain bar as a wide plate needs
+    draw::rect metal3 111.2 [expr {$cy + 0.4}] 138.7 81.42
+    draw::rect metal3 91.0 78.7 147.0 81.42
+    foreach {x1 x2} {111.2 112.3 137.7 138.8} {
+        draw::rect metal1 $x1 [expr {$cy + 0.3}] $x2 [expr {$cy + 2.2}]
+        draw::via 1 3 [expr {$x1 + 0.1}] [expr {$cy + 0.5}] [expr {$x2 - 0.1}] [expr {$cy + 2.0}]
+    }
+
+    # gate bars on Metal2 at both ends of the fingers, joined on the right
+    set gate_left [expr {[draw::gate $cx 0.13 48 0] - 0.1}]
+    set gate_right [expr {[draw::gate $cx 0.13 48 47] + 0.1}]
+    draw::rect metal2 $gate_left [expr {$cy + 2.575}] 140.0 [expr {$cy + 2.865}]
+    draw::rect metal2 $gate_left [expr {$cy - 2.865}] 140.0 [expr {$cy - 2.575}]
+    draw::rect metal2 139.0 [expr {$cy - 2.865}] 140.0 [expr {$cy + 2.865}]
+    draw::rect metal1 [expr {$gate_left + 0.02}] [expr {$cy + 2.615}] [expr {$gate_right - 0.02}] [expr {$cy + 2.825}]
+    draw::rect metal1 [expr {$gate_left + 0.02}] [expr {$cy - 2.825}] [expr {$gate_right - 0.02}] [expr {$cy - 2.615}]
+
+    # inverter: M_GP over M_GN, lgb on the left stripes, the rails on the right ones
+    draw::device sg13_lv_pmos M_GP 146.0 70.0 w 1 l 0.13 nf 1 guard 1
+    draw::device sg13_lv_nmos M_GN 146.0 62.0 w 1 l 0.13 nf 1 guard 1
+    draw::via 2 3 145.645 69.635 145.845 70.365
+    draw::via 2 3 145.645 61.635 145.845 62.365
+    draw::rect metal3 145.6 61.6 145.9 70.4
+    draw::rect metal3 139.0 65.5 145.9 66.5
+    draw::via 2 3 139.1 65.6 139.9 66.4
+    draw::via 2 3 146.155 69.635 146.355 70.365
+    draw::rect metal3 146.155 69.6 146.355 72.0
+    draw::via 2 3 146.155 61.635 146.355 62.365
+    draw::rect metal3 146.155 58.5 146.355 62.4
+
+    # the gate pads left unused, grown to the least Metal2 area
+    draw::rect metal2 145.85 60.6 146.15 61.425
+    draw::rect metal2 145.85 70.575 146.15 71.4
+
+    # lg on both gates, out to the right edge
+    draw::rect metal2 145.9 62.575 146.1 69.425
+    draw::rect metal2 145.9 65.2 151.0 66.0
+    draw::via 2 3 150.1 65.3 150.9 65.9
+    draw::rect metal3 150.0 64.6 151.0 66.6
+
+    # M_GP's ring to vdd, M_GN's ring and source to vss
+    draw::rect metal1 145.2 71.05 146.8 73.5
+    draw::via 1 3 145.3 72.0 146.7 73.3
+    draw::rect metal3 145.2 72.0 146.8 81.42
+    draw::rect metal1 145.2 57.0 146.8 60.95
+    draw::via 1 4 145.3 57.2 146.7 58.8
+
+    # vss from the trunk under C_T along Metal4 to the inverter
+    draw::rect metal4 82.0 55.0 85.0 59.0
+    draw::rect metal4 82.0 57.0 147.0 59.0
+}
+
 proc draw_lna_stage1 {} {
     set p 0.51
     set xc 32.21
@@ -150,18 +232,21 @@ proc draw_lna_stage1 {} {
     draw::rect metal3 50.3 0.4 51.3 0.7
     draw::via 1 4 50.35 0.45 51.25 0.65
 
-    # C_T: two units stacked at the right, top plates d1, bottom plates vdd
-    draw::device cap_cmim C_T0 76.9 11.6 w 21.60 l 21.60
-    draw::device cap_cmim C_T1 76.9 34.4 w 21.60 l 21.60
+    # C_T: two units stacked at the right, top plates d1, bottom plates vdd, their inner
+    # edges on the joining strips
+    draw::device cap_cmim C_T0 76.7 12.1 w 20.60 l 20.60
+    draw::device cap_cmim C_T1 76.7 33.9 w 20.60 l 20.60
+    draw::rect metal5 65.5 1.2 65.8 44.8
+    draw::rect metal5 86.3 44.5 87.6 45.6
     draw::rect metal5 65.5 22.4 88.3 23.6
-    draw::rect metal6 66.3 22.2 87.5 23.8
+    draw::rect metal6 66.6 22.2 87.5 23.8
     # vdd strip on the left of the plates, with a TopMetal1 shield between C_IN1 (g1)
     # and C_T1 (d1)
     draw::rect metal5 62.62 0.2 65.5 45.8
     draw::via 5 6 63.22 15.42 64.28 45.18
     draw::rect metal6 62.9 15.1 64.6 45.5
     # d1 port: the top plates out to the right edge on TopMetal1, down to Metal5
-    draw::rect metal6 87.4 2.0 91.0 21.0
+    draw::rect metal6 86.5 2.0 91.0 21.0
     draw::rect metal5 88.9 2.0 91.0 21.0
     draw::via 5 6 88.9 2.32 90.68 20.68
 
@@ -227,6 +312,8 @@ proc draw_lna_stage1 {} {
     draw::rect metal3 32.0 78.7 91.0 81.42
     draw::via 3 5 32.1 78.8 90.9 81.32
 
+    stage1::low_gain
+
     # ports
     draw::pin g1 metal6 0.0 24.0 2.0 46.0
     draw::pin s1 metal5 0.0 2.0 2.0 17.0
@@ -234,4 +321,5 @@ proc draw_lna_stage1 {} {
     draw::pin vg1 metal3 68.43 0.0 70.43 1.0
     draw::pin vdd metal3 32.0 78.7 91.0 81.42
     draw::pin vss metal3 $rx1 0.0 $rx2 0.85
+    draw::pin lg metal3 150.0 64.6 151.0 66.6
 }

@@ -19,17 +19,18 @@ class Stage:
     gain is the voltage gain from the stage's input node to its output node, loaded by the
     next stage; for the first stage the input is the source EMF. iip3_v is the peak tone
     amplitude at the input at the IIP3, and noise the stage's own noise referred to its
-    input (V^2/Hz). A band point away from the tones has no iip3_v."""
+    input (V^2/Hz). A band point away from the tones has no iip3_v, and a stage taken from
+    a two-tone alone (stage 1 in low gain) has no noise."""
 
     name: str
     gain: float
-    noise: float
+    noise: float = None
     iip3_v: float = None
 
     def __post_init__(self):
         for field in ("gain", "iip3_v", "noise"):
             value = getattr(self, field)
-            if field == "iip3_v" and value is None:
+            if field != "gain" and value is None:
                 continue
             if (isinstance(value, bool) or not isinstance(value, (int, float))
                     or not np.isfinite(value) or value <= 0):
@@ -96,6 +97,9 @@ def noise_factors(stages, rs=RS):
     interface resistance, so it cancels in Friis's sum and the cascade comes out exact."""
     stages = _checked(stages)
     source = 4 * BOLTZMANN * T0 * rs
+    for stage in stages:
+        if stage.noise is None:
+            raise MeasurementError(f"{stage.name} has no noise figure")
     return ([1 + stage.noise / source for stage in stages],
             [stage.gain**2 for stage in stages])
 
@@ -112,17 +116,22 @@ def cascade_s21_db(gains):
     return float(20 * np.log10(2 * np.prod(gains)))
 
 
+def cascade_iip3_dbm(sides):
+    """IIP3 of the cascade as the worse of the two sides, in dBm available from the source."""
+    if set(sides) != set(SIDES):
+        raise MeasurementError(f"expected the sides {SIDES}, got {sorted(sides)}")
+    return min(emf_to_dbm(cascade_iip3_v(stages)) for stages in sides.values())
+
+
 def model_figures(sides, band):
     """IIP3 as the worse side, and NF and S21 as the worst over the band.
 
     sides maps each side of the two-tone to its stages at the tone next to its product;
     band is a list of stage lists, one per frequency of the band."""
-    if set(sides) != set(SIDES):
-        raise MeasurementError(f"expected the sides {SIDES}, got {sorted(sides)}")
     if not band:
         raise MeasurementError("no band points")
     return ModelFigures(
-        iip3_dbm=min(emf_to_dbm(cascade_iip3_v(stages)) for stages in sides.values()),
+        iip3_dbm=cascade_iip3_dbm(sides),
         nf_db=max(cascade_nf_db(stages) for stages in band),
         s21_db=min(cascade_s21_db([stage.gain for stage in stages]) for stages in band))
 
@@ -149,6 +158,9 @@ def _stage(name, figures, where, with_iip3):
     missing = [field for field in fields if field not in figures]
     if missing:
         raise MeasurementError(f"{where}: {name} lacks {', '.join(missing)}")
+    empty = [field for field in fields if figures[field] is None]
+    if empty:
+        raise MeasurementError(f"{where}: {name} has no value for {', '.join(empty)}")
     return Stage(name, **{field: figures[field] for field in fields})
 
 

@@ -59,6 +59,28 @@ def driven_port(driven, other, emf=1.0):
     return 2 * driven - 1, 2 * other
 
 
+def forward_s21_db(frequency, forward, band=SIGNAL_BAND, emf=1.0):
+    """Lowest S21 in dB over the band from one forward run (port voltages v1, v2)."""
+    frequency = np.asarray(frequency, dtype=float)
+    driven, other = (np.asarray(part, dtype=complex) for part in forward)
+    if frequency.ndim != 1 or driven.shape != frequency.shape or other.shape != frequency.shape:
+        raise MeasurementError("frequency and port voltages must be 1-D of one length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(other))):
+        raise MeasurementError("forward run holds NaN or inf")
+    _, s21 = driven_port(driven, other, emf=emf)
+    if np.any(s21 == 0):
+        raise MeasurementError("forward run has no transmission")
+    return float(np.min(_db(s21[in_band(frequency, band)])))
+
+
+def gain_step_db(high_s21_db, low_s21_db):
+    """The low-gain step: lowest band S21 in high gain minus that in low gain."""
+    for value in (high_s21_db, low_s21_db):
+        if not np.isfinite(value):
+            raise MeasurementError(f"S21 {value!r} is not finite")
+    return float(high_s21_db - low_s21_db)
+
+
 def _db(values):
     # a perfect match reads -inf dB, which is a valid figure here
     with np.errstate(divide="ignore"):

@@ -5,9 +5,9 @@ import numpy as np
 import pytest
 
 from lna import MeasurementError
-from lna.model import (Stage, blocks_from_json, blocks_to_json, cascade_iip3_v, cascade_nf_db,
-                       cascade_s21_db, emf_to_dbm, friis, model_figures, noise_factors,
-                       split_gain)
+from lna.model import (Stage, blocks_from_json, blocks_to_json, cascade_iip3_dbm, cascade_iip3_v,
+                       cascade_nf_db, cascade_s21_db, emf_to_dbm, friis, model_figures,
+                       noise_factors, split_gain)
 from lna.twotone import block_two_tone
 from lna.units import BOLTZMANN, T0
 
@@ -193,3 +193,26 @@ def test_empty_cascade_and_missing_iip3_fail():
         cascade_iip3_v([])
     with pytest.raises(MeasurementError, match="no IIP3"):
         cascade_iip3_v([Stage("a", 2.0, 1e-18)])
+
+
+# low gain: stage 1 from a two-tone alone, the rest from the high-gain blocks
+def test_cascade_iip3_picks_the_worse_side_in_both_orders():
+    weak = [Stage("stage1", 2.0, iip3_v=0.5), stage("stage2", 3.0, 4.0)]
+    strong = [Stage("stage1", 2.0, iip3_v=1.0), stage("stage2", 3.0, 4.0)]
+    expected = emf_to_dbm(cascade_iip3_v(weak))
+    assert cascade_iip3_dbm({"lower": weak, "upper": strong}) == pytest.approx(expected)
+    assert cascade_iip3_dbm({"lower": strong, "upper": weak}) == pytest.approx(expected)
+    assert expected < emf_to_dbm(cascade_iip3_v(strong)) - 1
+
+
+def test_stage_without_noise_has_no_noise_figure():
+    stages = [Stage("stage1", 0.7, iip3_v=1.0), stage("stage2", 3.0, 4.0)]
+    # 1/A^2 = 1/1 + 0.49/16
+    assert cascade_iip3_v(stages) == pytest.approx(1 / math.sqrt(1 + 0.49 / 16))
+    with pytest.raises(MeasurementError, match="no noise"):
+        cascade_nf_db(stages)
+
+
+def test_cascade_iip3_needs_both_sides():
+    with pytest.raises(MeasurementError):
+        cascade_iip3_dbm({"lower": [stage("stage1", 2.0, 1.0)]})

@@ -17,19 +17,21 @@ T {40 fingers keep cascode
 headroom at ss_cold} 760 -130 0 0 0.2 0.2 {}
 T {0.4 pF brings C_t near
 0.6 pF for a Q_in of 1.1} 260 60 0 0 0.2 0.2 {}
-T {1.4 pF in 2 units
-tunes Ld to the band} 700 -370 0 0 0.2 0.2 {}
+T {1.27 pF in 2 units tunes Ld
+to the band, M_LG's off C included} 700 -370 0 0 0.2 0.2 {}
 T {rsil half of the tank
 load, de-Qs the tank} 1140 -245 0 0 0.2 0.2 {}
 T {rppd half, halves the load TC
 and holds IIP3 over temperature} 1140 -355 0 0 0.2 0.2 {}
-T {low gain: about 20 ohm across
-the tank with the switch,
-a 10 dB step ahead of M3} 1680 -300 0 0 0.2 0.2 {}
-T {PMOS switch, source at vdd,
-on when lg is high} 1440 -480 0 0 0.2 0.2 {}
-T {minimum inverter,
-lg to lgb} 1860 -480 0 0 0.2 0.2 {}
+T {rsil, 0.9 square: with M_LG about 16 ohm
+across the tank at tt, a 9 to 11 dB step
+ahead of M3 that tracks R_P's rsil half} 1680 -300 0 0 0.2 0.2 {}
+T {48 fingers: on-resistance near R_LG's,
+so the step holds at ss_hot_bcs; no gate
+bypass, Cgd and Cgs keep the gate at
+half the drain swing, which linearises it} 1440 -480 0 0 0.2 0.2 {}
+T {minimum inverter, lg to lgb,
+static, so speed does not matter} 1860 -480 0 0 0.2 0.2 {}
 N 0 -80 120 -80 {lab=g1}
 N 120 -20 120 0 {lab=gate}
 N 120 0 400 0 {lab=gate}
@@ -147,8 +149,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 880 -270 2 0 {name=C_T[1:0]
 model=cap_cmim
-w=21.60u
-l=21.60u
+w=20.60u
+l=20.60u
 m=1
 spiceprefix=X
 }
@@ -177,15 +179,15 @@ C {lab_wire.sym} 1100 -280 0 0 {name=l5 lab=dp}
 C {ipin.sym} 1720 -310 0 0 {name=p7 lab=lg}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -370 0 0 {name=M_LG
 l=0.13u
-w=200u
-ng=40
+w=240u
+ng=48
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/rsil.sym} 1640 -280 2 0 {name=R_LG
 w=10u
-l=12u
+l=9u
 model=rsil
 body=vss
 spiceprefix=X
