@@ -234,12 +234,12 @@ proc draw_lna_stage1 {} {
 
     # C_T: two units stacked at the right, top plates d1, bottom plates vdd, their inner
     # edges on the joining strips
-    draw::device cap_cmim C_T0 76.7 12.1 w 20.60 l 20.60
-    draw::device cap_cmim C_T1 76.7 33.9 w 20.60 l 20.60
-    draw::rect metal5 65.5 1.2 65.8 44.8
-    draw::rect metal5 86.3 44.5 87.6 45.6
+    draw::device cap_cmim C_T0 76.7 12.35 w 20.10 l 20.10
+    draw::device cap_cmim C_T1 76.7 33.65 w 20.10 l 20.10
+    draw::rect metal5 65.5 1.7 66.1 44.3
+    draw::rect metal5 86.3 44.0 87.35 45.6
     draw::rect metal5 65.5 22.4 88.3 23.6
-    draw::rect metal6 66.6 22.2 87.5 23.8
+    draw::rect metal6 66.85 22.2 87.5 23.8
     # vdd strip on the left of the plates, with a TopMetal1 shield between C_IN1 (g1)
     # and C_T1 (d1)
     draw::rect metal5 62.62 0.2 65.5 45.8

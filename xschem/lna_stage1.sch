@@ -17,8 +17,8 @@ T {40 fingers keep cascode
 headroom at ss_cold} 760 -130 0 0 0.2 0.2 {}
 T {0.4 pF brings C_t near
 0.6 pF for a Q_in of 1.1} 260 60 0 0 0.2 0.2 {}
-T {1.27 pF in 2 units tunes Ld
-to the band, M_LG's off C included} 700 -370 0 0 0.2 0.2 {}
+T {1.21 pF in 2 units tunes Ld to
+the band with M_LG's off C beside it} 700 -370 0 0 0.2 0.2 {}
 T {rsil half of the tank
 load, de-Qs the tank} 1140 -245 0 0 0.2 0.2 {}
 T {rppd half, halves the load TC
@@ -28,8 +28,8 @@ across the tank at tt, a 9 to 11 dB step
 ahead of M3 that tracks R_P's rsil half} 1680 -300 0 0 0.2 0.2 {}
 T {48 fingers: on-resistance near R_LG's,
 so the step holds at ss_hot_bcs; no gate
-bypass, Cgd and Cgs keep the gate at
-half the drain swing, which linearises it} 1440 -480 0 0 0.2 0.2 {}
+bypass, 0.6 pF from lgb to vdd left
+low-gain IIP3 unchanged at tt} 1440 -480 0 0 0.2 0.2 {}
 T {minimum inverter, lg to lgb,
 static, so speed does not matter} 1860 -480 0 0 0.2 0.2 {}
 N 0 -80 120 -80 {lab=g1}
@@ -149,8 +149,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 880 -270 2 0 {name=C_T[1:0]
 model=cap_cmim
-w=20.60u
-l=20.60u
+w=20.10u
+l=20.10u
 m=1
 spiceprefix=X
 }
