@@ -21,22 +21,24 @@ proc stage1::low_gain {} {
     # d1 up the right edge on TopMetal1, clear of C_F's top plates, and down to R_LG's
     # lower head
     draw::rect metal6 86.5 2.0 91.0 55.0
-    draw::rect metal6 86.5 51.3 103.5 55.0
-    draw::rect metal3 93.5 51.5 103.5 55.6
-    draw::via 3 6 93.8 51.8 103.2 54.7
-    draw::device rsil R_LG 98.5 60.0 w 10 l 9 bar 0 guard 0
-    draw::via 2 3 93.7 55.16 103.3 55.44
+    draw::rect metal6 86.5 51.3 112.0 55.0
+    draw::rect metal3 92.1 51.5 111.9 57.65
+    draw::via 3 6 92.4 51.8 111.6 54.7
+    draw::device rppd R_LG 102.0 58.0 w 20 l 0.6 bar 0
+    draw::via 2 3 92.2 57.32 111.8 57.6
 
-    # lgx: R_LG's upper head to M_LG's drains
-    set cx 125.0
+    # lgx: R_LG's upper head to M_LG's drains, 0.7 um clear of the d1 plate
+    set cx 134.0
     set cy 67.0
-    draw::via 2 3 93.7 64.56 103.3 64.84
-    draw::rect metal3 93.5 64.4 113.0 66.8
-    draw::device sg13_lv_pmos M_LG $cx $cy w 5 l 0.13 nf 48 guard 1
-    draw::rect metal3 [expr {[draw::stripe $cx 0.13 48 0] - 0.1}] [expr {$cy - 2.2}] \
-        [expr {[draw::stripe $cx 0.13 48 48] + 0.1}] [expr {$cy - 0.2}]
-    for {set i 0} {$i <= 48} {incr i} {
-        set x [draw::stripe $cx 0.13 48 $i]
+    set fingers 72
+    draw::via 2 3 92.2 58.4 111.8 58.68
+    draw::rect metal3 92.1 58.355 111.9 66.8
+    draw::rect metal3 111.9 [expr {$cy - 2.2}] 116.0 [expr {$cy - 0.2}]
+    draw::device sg13_lv_pmos M_LG $cx $cy w 5 l 0.13 nf $fingers guard 1
+    draw::rect metal3 [expr {[draw::stripe $cx 0.13 $fingers 0] - 0.1}] [expr {$cy - 2.2}] \
+        [expr {[draw::stripe $cx 0.13 $fingers $fingers] + 0.1}] [expr {$cy - 0.2}]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set x [draw::stripe $cx 0.13 $fingers $i]
         if {$i % 2 == 0} {
             draw::via 2 3 [expr {$x - 0.1}] [expr {$cy + 0.45}] [expr {$x + 0.1}] [expr {$cy + 2.0}]
         } else {
@@ -44,57 +46,66 @@ proc stage1::low_gain {} {
         }
     }
 
+    # R_LG's ring to the vss line
+    draw::rect metal1 112.5 57.4 113.8 58.6
+    draw::via 1 4 112.9 57.5 113.7 58.5
+
     # sources and the n-well ring (at its sides, clear of the gate pads) on a Metal3 plate
     # up to the vdd rail, 0.6 um above the drain bar as a wide plate needs
-    draw::rect metal3 111.2 [expr {$cy + 0.4}] 138.7 81.42
-    draw::rect metal3 91.0 78.7 147.0 81.42
-    foreach {x1 x2} {111.2 112.3 137.7 138.8} {
+    set ring [expr {[draw::stripe $cx 0.13 $fingers $fingers] - $cx + 0.59}]
+    set left [expr {$cx - $ring}]
+    set right [expr {$cx + $ring}]
+    draw::rect metal3 [expr {$left - 0.95}] [expr {$cy + 0.4}] [expr {$right + 0.95}] 81.42
+    draw::rect metal3 91.0 78.7 162.0 81.42
+    foreach {x1 x2} [list [expr {$left - 0.95}] [expr {$left + 0.15}] [expr {$right - 0.15}] [expr {$right + 0.95}]] {
         draw::rect metal1 $x1 [expr {$cy + 0.3}] $x2 [expr {$cy + 2.2}]
         draw::via 1 3 [expr {$x1 + 0.1}] [expr {$cy + 0.5}] [expr {$x2 - 0.1}] [expr {$cy + 2.0}]
     }
 
     # gate bars on Metal2 at both ends of the fingers, joined on the right
-    set gate_left [expr {[draw::gate $cx 0.13 48 0] - 0.1}]
-    set gate_right [expr {[draw::gate $cx 0.13 48 47] + 0.1}]
-    draw::rect metal2 $gate_left [expr {$cy + 2.575}] 140.0 [expr {$cy + 2.865}]
-    draw::rect metal2 $gate_left [expr {$cy - 2.865}] 140.0 [expr {$cy - 2.575}]
-    draw::rect metal2 139.0 [expr {$cy - 2.865}] 140.0 [expr {$cy + 2.865}]
+    set gate_left [expr {[draw::gate $cx 0.13 $fingers 0] - 0.1}]
+    set gate_right [expr {[draw::gate $cx 0.13 $fingers [expr {$fingers - 1}]] + 0.1}]
+    set join [expr {$right + 1.45}]
+    draw::rect metal2 $gate_left [expr {$cy + 2.575}] [expr {$join + 1.0}] [expr {$cy + 2.865}]
+    draw::rect metal2 $gate_left [expr {$cy - 2.865}] [expr {$join + 1.0}] [expr {$cy - 2.575}]
+    draw::rect metal2 $join [expr {$cy - 2.865}] [expr {$join + 1.0}] [expr {$cy + 2.865}]
     draw::rect metal1 [expr {$gate_left + 0.02}] [expr {$cy + 2.615}] [expr {$gate_right - 0.02}] [expr {$cy + 2.825}]
     draw::rect metal1 [expr {$gate_left + 0.02}] [expr {$cy - 2.825}] [expr {$gate_right - 0.02}] [expr {$cy - 2.615}]
 
     # inverter: M_GP over M_GN, lgb on the left stripes, the rails on the right ones
-    draw::device sg13_lv_pmos M_GP 146.0 70.0 w 1 l 0.13 nf 1 guard 1
-    draw::device sg13_lv_nmos M_GN 146.0 62.0 w 1 l 0.13 nf 1 guard 1
-    draw::via 2 3 145.645 69.635 145.845 70.365
-    draw::via 2 3 145.645 61.635 145.845 62.365
-    draw::rect metal3 145.6 61.6 145.9 70.4
-    draw::rect metal3 139.0 65.5 145.9 66.5
-    draw::via 2 3 139.1 65.6 139.9 66.4
-    draw::via 2 3 146.155 69.635 146.355 70.365
-    draw::rect metal3 146.155 69.6 146.355 72.0
-    draw::via 2 3 146.155 61.635 146.355 62.365
-    draw::rect metal3 146.155 58.5 146.355 62.4
+    set ix 161.0
+    draw::device sg13_lv_pmos M_GP $ix 70.0 w 1 l 0.13 nf 1 guard 1
+    draw::device sg13_lv_nmos M_GN $ix 62.0 w 1 l 0.13 nf 1 guard 1
+    foreach y {70.0 62.0} {
+        draw::via 2 3 [expr {$ix - 0.355}] [expr {$y - 0.365}] [expr {$ix - 0.155}] [expr {$y + 0.365}]
+        draw::via 2 3 [expr {$ix + 0.155}] [expr {$y - 0.365}] [expr {$ix + 0.355}] [expr {$y + 0.365}]
+    }
+    draw::rect metal3 [expr {$ix - 0.4}] 61.6 [expr {$ix - 0.1}] 70.4
+    draw::rect metal3 $join 65.5 [expr {$ix - 0.1}] 66.5
+    draw::via 2 3 [expr {$join + 0.1}] 65.6 [expr {$join + 0.9}] 66.4
+    draw::rect metal3 [expr {$ix + 0.155}] 69.6 [expr {$ix + 0.355}] 72.0
+    draw::rect metal3 [expr {$ix + 0.155}] 58.5 [expr {$ix + 0.355}] 62.4
 
     # the gate pads left unused, grown to the least Metal2 area
-    draw::rect metal2 145.85 60.6 146.15 61.425
-    draw::rect metal2 145.85 70.575 146.15 71.4
+    draw::rect metal2 [expr {$ix - 0.15}] 60.6 [expr {$ix + 0.15}] 61.425
+    draw::rect metal2 [expr {$ix - 0.15}] 70.575 [expr {$ix + 0.15}] 71.4
 
     # lg on both gates, out to the right edge
-    draw::rect metal2 145.9 62.575 146.1 69.425
-    draw::rect metal2 145.9 65.2 151.0 66.0
-    draw::via 2 3 150.1 65.3 150.9 65.9
-    draw::rect metal3 150.0 64.6 151.0 66.6
+    draw::rect metal2 [expr {$ix - 0.1}] 62.575 [expr {$ix + 0.1}] 69.425
+    draw::rect metal2 [expr {$ix - 0.1}] 65.2 [expr {$ix + 5.0}] 66.0
+    draw::via 2 3 [expr {$ix + 4.1}] 65.3 [expr {$ix + 4.9}] 65.9
+    draw::rect metal3 [expr {$ix + 4.0}] 64.6 [expr {$ix + 5.0}] 66.6
 
     # M_GP's ring to vdd, M_GN's ring and source to vss
-    draw::rect metal1 145.2 71.05 146.8 73.5
-    draw::via 1 3 145.3 72.0 146.7 73.3
-    draw::rect metal3 145.2 72.0 146.8 81.42
-    draw::rect metal1 145.2 57.0 146.8 60.95
-    draw::via 1 4 145.3 57.2 146.7 58.8
+    draw::rect metal1 [expr {$ix - 0.8}] 71.05 [expr {$ix + 0.8}] 73.5
+    draw::via 1 3 [expr {$ix - 0.7}] 72.0 [expr {$ix + 0.7}] 73.3
+    draw::rect metal3 [expr {$ix - 0.8}] 72.0 [expr {$ix + 0.8}] 81.42
+    draw::rect metal1 [expr {$ix - 0.8}] 57.0 [expr {$ix + 0.8}] 60.95
+    draw::via 1 4 [expr {$ix - 0.7}] 57.2 [expr {$ix + 0.7}] 58.8
 
     # vss from the trunk under C_T along Metal4 to the inverter
     draw::rect metal4 82.0 55.0 85.0 59.0
-    draw::rect metal4 82.0 57.0 147.0 59.0
+    draw::rect metal4 82.0 57.0 162.0 59.0
 }
 
 proc draw_lna_stage1 {} {
@@ -205,7 +216,7 @@ proc draw_lna_stage1 {} {
     draw::via 3 5 [expr {$d1x1 + 0.1}] [expr {$d1y1 + 0.1}] 61.9 [expr {$d1y2 - 0.1}]
     # TopMetal1 bridge over the vdd strip to C_T0's top plate
     draw::via 5 6 58.2 [expr {$d1y1 + 0.1}] 61.8 [expr {$d1y2 - 0.1}]
-    draw::rect metal6 57.78 [expr {$d1y1 - 0.22}] 67.0 [expr {$d1y2 + 0.22}]
+    draw::rect metal6 57.78 [expr {$d1y1 - 0.22}] 68.2 [expr {$d1y2 + 0.22}]
 
     # vdd: Metal3/Metal4 over the top of the block to the C_T plates
     set vy1 [expr {$y2 + 2.48}]
@@ -234,12 +245,12 @@ proc draw_lna_stage1 {} {
 
     # C_T: two units stacked at the right, top plates d1, bottom plates vdd, their inner
     # edges on the joining strips
-    draw::device cap_cmim C_T0 76.7 12.35 w 20.10 l 20.10
-    draw::device cap_cmim C_T1 76.7 33.65 w 20.10 l 20.10
-    draw::rect metal5 65.5 1.7 66.1 44.3
-    draw::rect metal5 86.3 44.0 87.35 45.6
+    draw::device cap_cmim C_T0 77.1 12.75 w 19.30 l 19.30
+    draw::device cap_cmim C_T1 77.1 33.25 w 19.30 l 19.30
+    draw::rect metal5 65.5 2.5 66.9 43.5
+    draw::rect metal5 86.3 43.2 87.2 45.6
     draw::rect metal5 65.5 22.4 88.3 23.6
-    draw::rect metal6 66.85 22.2 87.5 23.8
+    draw::rect metal6 67.65 22.2 87.5 23.8
     # vdd strip on the left of the plates, with a TopMetal1 shield between C_IN1 (g1)
     # and C_T1 (d1)
     draw::rect metal5 62.62 0.2 65.5 45.8
@@ -321,5 +332,5 @@ proc draw_lna_stage1 {} {
     draw::pin vg1 metal3 68.43 0.0 70.43 1.0
     draw::pin vdd metal3 32.0 78.7 91.0 81.42
     draw::pin vss metal3 $rx1 0.0 $rx2 0.85
-    draw::pin lg metal3 150.0 64.6 151.0 66.6
+    draw::pin lg metal3 165.0 64.6 166.0 66.6
 }

@@ -17,19 +17,20 @@ T {40 fingers keep cascode
 headroom at ss_cold} 760 -130 0 0 0.2 0.2 {}
 T {0.4 pF brings C_t near
 0.6 pF for a Q_in of 1.1} 260 60 0 0 0.2 0.2 {}
-T {1.21 pF in 2 units tunes Ld to
+T {1.12 pF in 2 units tunes Ld to
 the band with M_LG's off C beside it} 700 -370 0 0 0.2 0.2 {}
 T {rsil half of the tank
 load, de-Qs the tank} 1140 -245 0 0 0.2 0.2 {}
 T {rppd half, halves the load TC
 and holds IIP3 over temperature} 1140 -355 0 0 0.2 0.2 {}
-T {rsil, 0.9 square: with M_LG about 16 ohm
-across the tank at tt, a 9 to 11 dB step
-ahead of M3 that tracks R_P's rsil half} 1680 -300 0 0 0.2 0.2 {}
-T {48 fingers: on-resistance near R_LG's,
-so the step holds at ss_hot_bcs; no gate
-bypass, 0.6 pF from lgb to vdd left
-low-gain IIP3 unchanged at tt} 1440 -480 0 0 0.2 0.2 {}
+T {rppd, 0.03 square: with M_LG about 17 ohm
+across the tank at tt, a 10 dB step ahead of M3;
+rppd's flat TC offsets M_LG's, where rsil
+spread the step over 3.2 dB} 1680 -300 0 0 0.2 0.2 {}
+T {72 fingers: on-resistance a third of the
+switched leg, so its spread over the corners
+stays small; no gate bypass, 0.6 pF from
+lgb to vdd left low-gain IIP3 unchanged} 1440 -480 0 0 0.2 0.2 {}
 T {minimum inverter, lg to lgb,
 static, so speed does not matter} 1860 -480 0 0 0.2 0.2 {}
 N 0 -80 120 -80 {lab=g1}
@@ -149,8 +150,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 880 -270 2 0 {name=C_T[1:0]
 model=cap_cmim
-w=20.10u
-l=20.10u
+w=19.30u
+l=19.30u
 m=1
 spiceprefix=X
 }
@@ -179,16 +180,16 @@ C {lab_wire.sym} 1100 -280 0 0 {name=l5 lab=dp}
 C {ipin.sym} 1720 -310 0 0 {name=p7 lab=lg}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -370 0 0 {name=M_LG
 l=0.13u
-w=240u
-ng=48
+w=360u
+ng=72
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/rsil.sym} 1640 -280 2 0 {name=R_LG
-w=10u
-l=9u
-model=rsil
+C {sg13g2_pr/rppd.sym} 1640 -280 2 0 {name=R_LG
+w=20u
+l=0.6u
+model=rppd
 body=vss
 spiceprefix=X
 b=0
