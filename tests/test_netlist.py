@@ -20,7 +20,7 @@ def test_simulated_junction_areas_are_not_zero(tmp_path):
 Vsupply vdd 0 1.2
 Vbias vg1 0 0.69
 Rsource g1 0 50
-x1 g1 0 d1 vg1 vdd 0 lna_stage1
+x1 g1 0 d1 vg1 vdd 0 0 lna_stage1
 Rload d1 vdd 50
 .control
 set numdgt=10

@@ -7,6 +7,7 @@ import skrf
 
 from lna import (MeasurementError, make_network, network_from_drives, read_wrdata,
                  sparameter_figures, worst_stability)
+from lna.sparam import forward_s21_db, gain_step_db
 
 FREQUENCY = np.linspace(0.1e9, 20e9, 1991)
 
@@ -143,3 +144,54 @@ def test_drives_from_ngspice(tmp_path):
     expected = skrf.network.z2s(z, z0=50)
     assert np.allclose(network.s, expected, atol=1e-6)
     assert abs(network.s[0, 0, 0] - network.s[0, 1, 1]) > 0.1
+
+
+# low-gain step from forward runs alone
+BAND = np.linspace(2.40e9, 2.48e9, 17)
+
+
+def forward_run(s21_db, frequency=BAND):
+    # a matched two-port: v1 = emf / 2, v2 = S21 emf / 2
+    s21 = 10 ** (np.asarray(s21_db, dtype=float) / 20) * np.exp(-1j * frequency / 1e9)
+    return np.full(frequency.shape, 0.5 + 0j), s21 / 2
+
+
+def test_forward_s21_is_the_band_minimum():
+    # 15 dB at the centre, 1 dB lower at both edges, 5 dB outside the band
+    frequency = np.linspace(2.3e9, 2.6e9, 31)
+    offset = (frequency - 2.44e9) / 0.04e9
+    s21_db = np.where(np.abs(frequency - 2.44e9) <= 0.04e9 + 1, 15 - offset**2, 5.0)
+    assert forward_s21_db(frequency, forward_run(s21_db, frequency)) == pytest.approx(14.0)
+
+
+def test_step_is_high_minus_low_in_either_order():
+    high = forward_s21_db(BAND, forward_run(np.full(BAND.shape, 15.0)))
+    low = forward_s21_db(BAND, forward_run(np.full(BAND.shape, 4.5)))
+    assert gain_step_db(high, low) == pytest.approx(10.5)
+    assert gain_step_db(low, high) == pytest.approx(-10.5)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "dead"])
+def test_bad_forward_run_fails(garble):
+    driven, other = forward_run(np.full(BAND.shape, 10.0))
+    frequency = BAND
+    if garble == "nan":
+        other = other.copy()
+        other[3] = np.nan
+    elif garble == "short":
+        other = other[:-1]
+    else:
+        other = np.zeros(BAND.shape, dtype=complex)
+    with pytest.raises(MeasurementError):
+        forward_s21_db(frequency, (driven, other))
+
+
+def test_forward_run_outside_the_band_fails():
+    frequency = np.linspace(1.0e9, 2.0e9, 11)
+    with pytest.raises(MeasurementError):
+        forward_s21_db(frequency, forward_run(np.full(frequency.shape, 10.0), frequency))
+
+
+def test_step_of_a_failed_figure_fails():
+    with pytest.raises(MeasurementError):
+        gain_step_db(15.0, float("nan"))
