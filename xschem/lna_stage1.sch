@@ -29,8 +29,9 @@ rppd's flat TC offsets M_LG's, where rsil
 spread the step over 3.2 dB} 1680 -300 0 0 0.2 0.2 {}
 T {72 fingers: on-resistance a third of the
 switched leg, so its spread over the corners
-stays small; no gate bypass, 0.6 pF from
-lgb to vdd left low-gain IIP3 unchanged} 1440 -480 0 0 0.2 0.2 {}
+stays small; no gate bypass, 0.6 pF from lgb
+to vdd moved low-gain IIP3 under 0.01 dB
+at tt on a 48-finger trial} 1440 -480 0 0 0.2 0.2 {}
 T {minimum inverter, lg to lgb,
 static, so speed does not matter} 1860 -480 0 0 0.2 0.2 {}
 N 0 -80 120 -80 {lab=g1}
