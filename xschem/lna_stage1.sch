@@ -17,19 +17,23 @@ T {40 fingers keep cascode
 headroom at ss_cold} 760 -130 0 0 0.2 0.2 {}
 T {0.4 pF brings C_t near
 0.6 pF for a Q_in of 1.1} 260 60 0 0 0.2 0.2 {}
-T {1.4 pF in 2 units
-tunes Ld to the band} 700 -370 0 0 0.2 0.2 {}
+T {1.12 pF in 2 units tunes Ld to
+the band with M_LG's off C beside it} 700 -370 0 0 0.2 0.2 {}
 T {rsil half of the tank
 load, de-Qs the tank} 1140 -245 0 0 0.2 0.2 {}
 T {rppd half, halves the load TC
 and holds IIP3 over temperature} 1140 -355 0 0 0.2 0.2 {}
-T {low gain: about 20 ohm across
-the tank with the switch,
-a 10 dB step ahead of M3} 1680 -300 0 0 0.2 0.2 {}
-T {PMOS switch, source at vdd,
-on when lg is high} 1440 -480 0 0 0.2 0.2 {}
-T {minimum inverter,
-lg to lgb} 1860 -480 0 0 0.2 0.2 {}
+T {rppd, 0.03 square: with M_LG about 17 ohm
+across the tank at tt, a 10 dB step ahead of M3;
+rppd's flat TC offsets M_LG's, where rsil
+spread the step over 3.2 dB} 1680 -300 0 0 0.2 0.2 {}
+T {72 fingers: on-resistance a third of the
+switched leg, so its spread over the corners
+stays small; no gate bypass, 0.6 pF from lgb
+to vdd moved low-gain IIP3 under 0.01 dB
+at tt on a 48-finger trial} 1440 -480 0 0 0.2 0.2 {}
+T {minimum inverter, lg to lgb,
+static, so speed does not matter} 1860 -480 0 0 0.2 0.2 {}
 N 0 -80 120 -80 {lab=g1}
 N 120 -20 120 0 {lab=gate}
 N 120 0 400 0 {lab=gate}
@@ -147,8 +151,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 880 -270 2 0 {name=C_T[1:0]
 model=cap_cmim
-w=21.60u
-l=21.60u
+w=19.30u
+l=19.30u
 m=1
 spiceprefix=X
 }
@@ -177,16 +181,16 @@ C {lab_wire.sym} 1100 -280 0 0 {name=l5 lab=dp}
 C {ipin.sym} 1720 -310 0 0 {name=p7 lab=lg}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -370 0 0 {name=M_LG
 l=0.13u
-w=200u
-ng=40
+w=360u
+ng=72
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/rsil.sym} 1640 -280 2 0 {name=R_LG
-w=10u
-l=12u
-model=rsil
+C {sg13g2_pr/rppd.sym} 1640 -280 2 0 {name=R_LG
+w=20u
+l=0.6u
+model=rppd
 body=vss
 spiceprefix=X
 b=0
