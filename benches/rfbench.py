@@ -665,6 +665,12 @@ def enable_bench(where, choice):
     for name in wakeup.PROBES:
         print(f"i_{name}_ma = {figures.settled[name] * 1e3:.5f}")
     print(f"supply_on_ma = {figures.supply_on * 1e3:.4f}")
+    unsettled = [f"{label} {name}" for label, result in (("first", figures.first),
+                                                         ("second", figures.second))
+                 for name in result.unsettled]
+    print(f"wakeup_unsettled = {len(unsettled)}")
+    for entry in unsettled:
+        print(f"did not settle: {entry}, timed at its window's length")
 
 
 def wakeup_calibration(where, choice):

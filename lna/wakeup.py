@@ -52,10 +52,20 @@ PROBES = ("m1", "m3", "m5")
 CURRENT_BOUNDS = {"m1": 0.0587, "m3": 0.0541, "m5": 0.0596}
 
 
+class NeverSettled(MeasurementError):
+    """A record that does not settle in its window; longest is the longest settling time
+    the window could have measured."""
+
+    def __init__(self, message, longest):
+        super().__init__(message)
+        self.longest = longest
+
+
 @dataclass(frozen=True)
 class WakeUp:
     times: dict
     latest: str
+    unsettled: tuple = ()
 
     @property
     def time(self):
@@ -101,9 +111,10 @@ def settling_time(time, values, start, stop, low, high, hold=HOLD):
         return 0.0
     index = outside[-1]
     if index == window.size - 1 or window_time[index] > stop - hold:
-        raise MeasurementError(
+        raise NeverSettled(
             f"does not settle within {low:.6g} to {high:.6g} by {stop - hold:.4g} s "
-            f"(last outside at {window_time[index]:.4g} s, value {window[index]:.6g})")
+            f"(last outside at {window_time[index]:.4g} s, value {window[index]:.6g})",
+            longest=stop - hold - start)
     edge = low if window[index] < low else high
     before, after = window[index], window[index + 1]
     fraction = (edge - before) / (after - before)
@@ -113,20 +124,29 @@ def settling_time(time, values, start, stop, low, high, hold=HOLD):
 
 def wake_up(time, currents, settled, bounds, start, stop, hold=HOLD):
     """Settling time of each probe's current within its fractional bound of its settled
-    value, and the latest of them."""
-    times = {}
+    value, and the latest of them.
+
+    A current that never settles, or that ends at zero because the amplifier never came on,
+    is listed as unsettled and given the longest time the window can measure, which is
+    longer than the wake-up limit, so that the bench still reports its other figures."""
+    times, unsettled = {}, []
     for name, values in currents.items():
         if name not in bounds or name not in settled:
             raise MeasurementError(f"no bound or settled value for {name}")
         reference, bound = settled[name], bounds[name]
-        if not (reference > 0 and 0 < bound < 1):
-            raise MeasurementError(f"{name}: settled current {reference:.4g} A and bound "
-                                   f"{bound:.4g} make no band")
-        times[name] = settling_time(time, values, start, stop, reference * (1 - bound),
-                                    reference * (1 + bound), hold)
+        if not 0 < bound < 1:
+            raise MeasurementError(f"{name}: bound {bound:.4g} makes no band")
+        try:
+            if not reference > 0:
+                raise NeverSettled(f"{name} ends at {reference:.4g} A", longest=stop - hold - start)
+            times[name] = settling_time(time, values, start, stop, reference * (1 - bound),
+                                        reference * (1 + bound), hold)
+        except NeverSettled as failure:
+            times[name] = failure.longest
+            unsettled.append(name)
     if not times:
         raise MeasurementError("no currents to time")
-    return WakeUp(times=times, latest=max(times, key=times.get))
+    return WakeUp(times=times, latest=max(times, key=times.get), unsettled=tuple(unsettled))
 
 
 def later(first, second):

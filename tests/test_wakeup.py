@@ -147,10 +147,38 @@ def test_wake_up_without_a_bound_fails():
         wakeup.wake_up(time, {"m2": np.ones_like(time)}, {"m2": 1.0}, BOUNDS, 0, 1e-6)
 
 
-def test_wake_up_to_no_current_fails():
+def test_wake_up_to_no_current_is_unsettled():
+    time = np.linspace(0, 3e-6, 31)
+    result = wakeup.wake_up(time, {"m1": np.zeros_like(time)}, {"m1": 0.0}, BOUNDS, 0, 3e-6)
+    assert result.unsettled == ("m1",)
+    assert result.time == pytest.approx(3e-6 - wakeup.HOLD)
+
+
+def test_wake_up_that_never_settles_is_timed_past_the_limit():
+    time = np.linspace(0, 3e-6, 3001)
+    currents = {"m1": 7e-3 * time / 3e-6, "m3": np.full_like(time, 7e-3)}
+    result = wakeup.wake_up(time, currents, SETTLED, BOUNDS, 0, 3e-6)
+    assert result.unsettled == ("m1",)
+    assert result.latest == "m1"
+    assert result.times["m3"] == 0.0
+    assert result.time == pytest.approx(3e-6 - wakeup.HOLD)
+
+
+def test_unsettled_wake_up_fails_the_bias_schedule_limit():
+    schedule = wakeup.BIAS
+    time, supply, bench, iref, currents = bias_record({"m1": 150e-9, "m3": 60e-9, "m5": 40e-9})
+    # M1 still rising at the end of the run: its second wake-up never settles
+    ramp = SETTLED["m1"] * (time - schedule.second_rise) / (schedule.stop - schedule.second_rise)
+    currents["m1"] = np.where(time >= schedule.second_rise, ramp, currents["m1"])
+    figures = wakeup.enable_figures(time, supply, bench, iref, currents, bounds=BOUNDS)
+    assert "m1" in figures.second.unsettled
+    assert figures.wakeup > 2e-6
+
+
+def test_wake_up_with_an_empty_bound_fails():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasurementError, match="no band"):
-        wakeup.wake_up(time, {"m1": np.zeros_like(time)}, {"m1": 0.0}, BOUNDS, 0, 1e-6)
+        wakeup.wake_up(time, {"m1": np.ones_like(time)}, {"m1": 1.0}, {"m1": 1.5}, 0, 1e-6)
 
 
 # records written by the bench
@@ -267,8 +295,9 @@ def test_envelope_refuses_a_coarse_step():
 
 def test_bias_schedule_fits_the_limit():
     schedule = wakeup.BIAS
-    assert schedule.fall - schedule.first_rise - wakeup.HOLD >= 2e-6
-    assert schedule.stop - schedule.second_rise - wakeup.HOLD >= 2e-6
+    # an unsettled wake-up is timed at its window's length, which must fail the 2 us limit
+    assert schedule.fall - schedule.first_rise - wakeup.HOLD > 2e-6
+    assert schedule.stop - schedule.second_rise - wakeup.HOLD > 2e-6
     assert 100e-9 <= schedule.second_rise - schedule.fall <= 1e-6
 
 
