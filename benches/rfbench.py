@@ -624,11 +624,18 @@ CALIBRATION_FACTORS = [step / 100 for step in range(90, 111)]
 
 
 def enable_circuit(where, code, schedule, extra=""):
+    """The bench circuit with the probe core, and en driven by the schedule's PWL unless the
+    schedule is None.
+
+    Only transients should drive en: when gmin stepping fails, ngspice's source stepping
+    takes a PWL source at its t = 0 value, en low, and the operating point lands on the
+    amplifier switched off."""
     circuit = search.bench_circuit(where, code, core_include=PROBE_CORE)
-    if circuit.count(ENABLE_LINE) != 1:
-        raise MeasurementError("the bench circuit has no single en source to drive")
-    circuit = circuit.replace(ENABLE_LINE,
-                              f"Ven pinen 0 dc {{vsup*enable}} pwl({schedule.waveform()})\n")
+    if schedule is not None:
+        if circuit.count(ENABLE_LINE) != 1:
+            raise MeasurementError("the bench circuit has no single en source to drive")
+        circuit = circuit.replace(ENABLE_LINE,
+                                  f"Ven pinen 0 dc {{vsup*enable}} pwl({schedule.waveform()})\n")
     return (circuit + extra + ".control\n" + search.CONTROL_SETUP + search.same_die_check(code)
             + ".endc\n.end\n")
 
@@ -648,8 +655,7 @@ def enable_bench(where, choice):
     check_same_die(where, log, choice)
 
     record = wakeup.read_enable_record(where["dir"] / "enable.txt", schedule)
-    # the off figures go out first, so that a wake-up that never settles still leaves them
-    # in the log before the bench fails
+    # off figures first, so that they reach the log even if the wake-ups cannot be read
     off = wakeup.off_figures(*record[:4], schedule)
     print(f"off_current_ua = {off.off_current * 1e6:.4f}")
     print(f"iref_off_ua = {off.iref_off_current * 1e6:.4f}")
@@ -684,7 +690,7 @@ def wakeup_calibration(where, choice):
                      f"let cal_gain_{index} = db(2 * mag(v(rfout)) / mag(v(tone1)))\n"
                      f"print cal_gain_{index}\n")
     log = run_deck(where["dir"], "calibration",
-                   with_control(enable_circuit(where, choice.code, wakeup.BIAS), "".join(lines)))
+                   with_control(enable_circuit(where, choice.code, None), "".join(lines)))
     check_same_die(where, log, choice)
     count = len(CALIBRATION_FACTORS)
     printed = values_from_log(log, [f"cal_{name}_{index}" for index in range(count)
@@ -692,6 +698,11 @@ def wakeup_calibration(where, choice):
     gains = [printed[f"cal_gain_{index}"] for index in range(count)]
     currents = {name: [printed[f"cal_{name}_{index}"] for index in range(count)]
                 for name in wakeup.PROBES}
+    _, searched = choice.operating_point
+    dead = [factor for factor, current in zip(CALIBRATION_FACTORS, currents["m1"])
+            if current < searched / 4]
+    if dead:
+        raise MeasurementError(f"operating point with M1 off at I_REF factors {dead}")
     bounds = wakeup.current_bounds(CALIBRATION_FACTORS, gains, currents)
     centre = CALIBRATION_FACTORS.index(1.0)
     print(f"cal_gain_db = {gains[centre]:.4f}")
