@@ -48,8 +48,8 @@ GAIN_ERROR_DB = 0.5
 PROBES = ("m1", "m3", "m5")
 
 # Fractional current error of each stage worth 0.5 dB of gain at 2.44 GHz, the tightest of
-# the seven corners, from `make wakeup-calibration WAKEUP_VIEW=schematic` on commit 96ecc29
-CURRENT_BOUNDS = {"m1": 0.0587, "m3": 0.0541, "m5": 0.0596}
+# the seven corners, from `make wakeup-calibration` on commit ca34e47 (extracted leaves)
+CURRENT_BOUNDS = {"m1": 0.0596, "m3": 0.0549, "m5": 0.0601}
 
 
 class NeverSettled(MeasurementError):

@@ -23,11 +23,13 @@ Each wake-up is the time from en rising until M1's, M3's and M5's currents stay 
 | M3 | a 0 V source in stage 2's supply (`benches/lna_core_probe.spice`), since R_L2 is stage 2's only DC path from vdd |
 | M5 | the buffer's bond wire, `i(l.xpkg.lbond_vddb)` |
 
-A wake-up must stay settled for the last 500 ns of its window, or the bench fails. The off figures are printed before the wake-ups are measured, so a run whose wake-up fails still shows them in its log.
+A wake-up must stay settled for the last 500 ns of its window. One that does not, or whose current ends at zero because the amplifier never came on, is listed on a `did not settle` line and timed at its window's length less the hold, 2.5 us, which fails the 2 us row. The bench then still prints its off current, which is how the planted switch-gate fault (the switch driven from en instead of enb) is caught by the off_current row: with the fault the amplifier is on while en is low, and the off current reads 47 mA.
 
 ## Current bounds
 
-The bounds come from `make wakeup-calibration`, which steps I_REF from 0.90 to 1.10 of 20 uA at each corner with the code held and reads the gain at 2.44 GHz and the three currents from the AC bench. For each current we take its fractional change where the gain has moved 0.5 dB, on the nearer side, and `lna/wakeup.py` keeps the tightest over the seven corners (5.87 percent for M1 and 5.42 percent for M3 at ff_hot_wcs, 5.96 percent for M5 at ff_cold_wcs, on the schematic leaves, commit 96ecc29). The step moves the three currents together, as a slow wake-up does, so with every current within its bound the gain error of all three together is within 0.5 dB to first order.
+The bounds come from `make wakeup-calibration`, which steps I_REF from 0.90 to 1.10 of 20 uA at each corner with the code held and reads the gain at 2.44 GHz and the three currents from the AC bench. For each current we take its fractional change where the gain has moved 0.5 dB, on the nearer side, and `lna/wakeup.py` keeps the tightest over the seven corners, rounded down: 5.96 percent for M1 and 5.49 percent for M3 (ff_hot_wcs) and 6.01 percent for M5 (ff_cold_wcs), on the extracted leaves (commit ca34e47, `doc/runs/wakeup_calibration.txt`). A first calibration on the schematic leaves (commit 96ecc29) gave 5.87, 5.42 and 5.96 percent. The step moves the three currents together, as a slow wake-up does, so with every current within its bound the gain error of all three together is within 0.5 dB to first order.
+
+The calibration runs on the plain bench circuit, with en a DC source. A first version drove en with the wake-up's PWL and a DC value, and at ss_cold and ff_cold_wcs on the extracted leaves some of its operating points came out with the amplifier off (M1 at 0.1 nA, gain -49 dB). When gmin stepping fails, ngspice falls back on source stepping, which takes a PWL source at its value at t = 0, and that is en low. Only transients now drive en by a PWL, and the calibration stops if M1 is off at any step.
 
 ## Figures
 
