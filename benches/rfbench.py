@@ -63,14 +63,14 @@ def corner():
         raise MeasurementError(f"not run by signoff: {missing} is not set") from None
 
 
-def run_deck(workdir, name, text):
+def run_deck(workdir, name, text, timeout=1500):
     """Runs one deck; its printed figures go to NAME.log and ngspice's notes to NAME.err."""
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
     log, err = workdir / f"{name}.log", workdir / f"{name}.err"
     with open(log, "w") as out, open(err, "w") as notes:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out,
-                                stderr=notes, timeout=1500)
+                                stderr=notes, timeout=timeout)
     printed = log.read_text(errors="replace")
     problems = [line for line in (printed + err.read_text(errors="replace")).splitlines()
                 if "error" in line.lower()]
@@ -717,8 +717,10 @@ def rf_wakeup(where, choice):
     tones = {"atone1": tone_emf(-30), "ftone1": 2.44e9, "atone2": 0}
     control = transient_control(where, tones, f"{schedule.stop:g}", record="rf_wakeup.txt",
                                 step="2p")
+    # about 0.37 s of wall time per simulated ns, so longer than other decks may take
     log = run_deck(where["dir"], "rf_wakeup",
-                   with_control(enable_circuit(where, choice.code, schedule), control))
+                   with_control(enable_circuit(where, choice.code, schedule), control),
+                   timeout=3300)
     check_same_die(where, log, choice)
     time, (output,) = read_wrdata(where["dir"] / "rf_wakeup.txt", 1)
     ends, amplitude = wakeup.tone_envelope(time, output, 2.44e9)

@@ -79,11 +79,11 @@ make test       # Python packages, netlists from xschem, the layout, then the py
 
 | cell | view | function |
 |---|---|---|
-| lna_stage1 | xschem, drawn | M1 (30 fingers of 5 um, L = 0.13 um) with Ls degeneration, M2 cascode, tank C_T and R_P (27.5 ohm rsil in series with 27.5 ohm rppd) with Ld, input DC block, gate feed and bias filter, Cex |
+| lna_stage1 | xschem, drawn | M1 (30 fingers of 5 um, L = 0.13 um) with Ls degeneration, M2 cascode, tank C_T (two 19.3 um MIM units) and R_P (27.5 ohm rsil in series with 27.5 ohm rppd) with Ld, input DC block, gate feed and bias filter, Cex; the low-gain leg R_LG (rppd, 20 by 0.6 um) and M_LG (PMOS, 72 fingers of 5 um, source at vdd) across the tank, with a minimum inverter from lg |
 | lna_stage2 | xschem, drawn | M3 (24 fingers of M1's finger, at M1's overdrive), load R_L2 (58 ohm rppd), coupling and gate feed |
 | lna_buffer | xschem, drawn | M4 follower (104 fingers, L = 0.13 um), M5 sink (104 fingers, L = 0.26 um, 52 times the bias diode), 4 pF input and 6 pF output coupling, R_B4 gate feed |
 | lna_bias | xschem, drawn | replicas M_A (2 fingers) and M_B (8 fingers), R_OD of rppd and rsil, two-stage OTA, trim DAC turned round by a PMOS mirror, VG2 replica M_C, VBN diode |
-| lna_startup | xschem, drawn | pulls the OTA output down while V_A is low, with a current copied from I_REF; holds the loop off without I_REF |
+| lna_startup | xschem, drawn | pulls the OTA output down while V_A is low, with a current copied from I_REF; holds the loop off without I_REF; the enable switch M_OFF, which returns the iref line to vss while en is low, with a minimum inverter from en |
 | lna_decap | xschem, drawn | supply decoupling: 36 cap_cmim units of 30 by 30 um (49 pF) behind R_D, about 2 ohm of rsil |
 | lna_decap_buffer | xschem, drawn | the buffer's decoupling: lna_decap's array and R_D with the bottom plates on their own return pin (ret), R_D's body and the substrate tie on vss |
 | lna_core | SPICE, drawn | stage 1, stage 2, bias, start-up and one lna_decap on vdd |
@@ -101,7 +101,7 @@ The core is drawn by Magic scripts in `layout/`: one file a leaf, each placing t
 
 ![lna_core](doc/lna_core_layout.png)
 
-The core is 224 by 418 um (93,500 um2 of bounding box, run C1), and the MIM capacitors take most of it: the decoupling array on top, stage 1 (left) and stage 2 (right) above the bias, and the start-up turned upright along the left edge. Two Metal5 buses on the right carry vdd and vss. o2 and vbn leave on the right edge towards the buffer, g1 and s1 on the left, and iref and the trim pins on the lower edge. The picture is written from the GDS by `make layout-png`.
+The core is 226 by 419 um (94,717 um2 of bounding box, `signoff run signoff/lna_core.toml` on commit 67a112b), and the MIM capacitors take most of it: the decoupling array on top, stage 1 (left) and stage 2 (right) above the bias, and the start-up turned upright along the left edge. Stage 1's low-gain leg and its inverter sit at its right end, above stage 2, and the enable switch and its inverter at the lower end of the start-up. Two Metal5 buses on the right carry vdd and vss. o2, vbn and lg leave on the right edge towards the buffer, g1 and s1 on the left, and iref, the trim pins and en on the lower edge. The picture is written from the GDS by `make layout-png`.
 
 | port of lna_core | layer | edge |
 |---|---|---|
@@ -110,7 +110,8 @@ The core is 224 by 418 um (93,500 um2 of bounding box, run C1), and the MIM capa
 | d1 | Metal5 | between stage 1 and stage 2 |
 | o2 | Metal4 | right |
 | vbn | Metal3 | right |
-| iref, t0, t1, t2 | Metal5 | lower |
+| iref, t0, t1, t2, en | Metal5 | lower |
+| lg | Metal4 | right |
 | vdd, vss | Metal5 | lower end of the buses |
 
 Matching follows the leaves: the replicas M_A and M_B are one common-centroid row of single fingers of M1's size and orientation, with a dummy at each end, at the top left of the bias, below M1's left end and about 12 um from it, with the bias's vss rail and the va and vg2 straps in between; the DAC legs, M_REF, M_T and M_K are one array of the 0.6 by 8 um unit with dummy units at every row end; the loop PMOS are one interdigitated row; and the OTA pair sits side by side. The project's own layout rules (LU.b, and the specification's wide-metal spacing) are measured by `layout/rules.py`: on the core the farthest N+ from a substrate tie is 6.2 um and no wide line has a neighbour too close (`tests/test_rules.py`, which also plants one fault for each rule in a copy of the core). Current-carrying lines were drawn to at most 1 mA per um of Metal1 to Metal5, under the 1 mA/um (Metal1) and 2 mA/um (Metal2 to Metal5) that the kit's technology LEF gives; the kit files on this machine give no current limit for rppd, so R_L2 and R_P2 (0.7 and 0.77 mA per um of width) are not checked against one.
@@ -131,8 +132,10 @@ The ground is where the stability margin lives. With every return through one co
 |---|---|---|---|
 | rfin | in | AC, 0 V DC | 50 ohm input, through Lg |
 | rfout | out | AC, 0 V DC | 50 ohm output, AC coupled |
-| iref | in | 20 uA into the pin, which sits near 0.41 V | reference current; 0 A powers the amplifier down |
+| iref | in | 20 uA into the pin, which sits near 0.41 V (7 mV with en low) | reference current; 0 A also powers the amplifier down |
 | t0, t1, t2 | in | 0 or VDD | trim code, t2 the MSB; I_T = I_REF (0.70 + 0.0857 code) |
+| en | in | 0 or VDD, through 1 kohm | high: on; low: off with I_REF still flowing, the trim code kept |
+| lg | in | 0 or VDD, through 1 kohm | high: low gain, about 10 dB less; low: normal gain |
 | vdd | supply | 1.08 to 1.32 V | core: stage 1 tank, stage 2 load, bias |
 | vddb | supply | the same supply as vdd, on its own bond wire | buffer drain and gate feed |
 | vss | ground | | die ground, to the paddle through four down-bonds |
