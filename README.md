@@ -20,30 +20,30 @@ louver-front is a two-stage CMOS low-noise amplifier for a 2.4 GHz receiver on I
 
 ## Results
 
-Only the sign-off command's last line counts: **only SIGNOFF PASS is signed off**. The figures below are worst over the seven corners. The extracted column is run E3, in which all six drawn leaves (stage 1, stage 2, the buffer, the bias, the start-up and both decoupling cells) are simulated from Magic's extraction of their layouts (capacitance only, fingers merged), in the package with its ground bonds and pad allowances, with the coils re-tuned after the buffer's extraction. The schematic column is run S1, every leaf from its schematic with estimated wire loads, in the package as it was then (ideal die ground, no pads, the coils of the first re-tune). The model column is the cascade model of the same die, corner and code (the model bench of run E3). The datasheet is `doc/datasheet.md`.
+Only the sign-off command's last line counts: **only SIGNOFF PASS is signed off**. The rows below are the specification's, judged in the normal mode (en high, lg low), and their figures are worst over the seven corners. The extracted column is run E4, in which all six drawn leaves (stage 1, stage 2, the buffer, the bias, the start-up and both decoupling cells) are simulated from Magic's extraction of their layouts (capacitance only, fingers merged), with the mode circuits drawn, in the package with its ground bonds and pad allowances. The schematic column is run S1, every leaf from its schematic with estimated wire loads, in the package as it was then (ideal die ground, no pads, the coils of the first re-tune, no mode circuits). The model column is the cascade model of the same die, corner and code (the model bench of run E4). The modes have rows of the project's own, in the section Modes below. The datasheet is `doc/datasheet.md`.
 
-| row | limit | schematic, worst (S1) | extracted, worst (E3) | at (E3) | extracted, tt (E3) | model, worst (E3) |
+| row | limit | schematic, worst (S1) | extracted, worst (E4) | at (E4) | extracted, tt (E4) | model, worst (E4) |
 |---|---|---|---|---|---|---|
-| S21, 2.40 to 2.48 GHz | at least 11 dB | 12.43 dB | 12.55 dB | ss_hot_bcs | 15.15 dB | 12.52 dB |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -12.49 dB | -11.85 dB | ss_hot | -15.58 dB | |
-| Rollett K, 0.1 to 20 GHz, all eight codes | above 1 | 161 | 2.65 | ss_hot_bcs | 2.89 | |
+| S21, 2.40 to 2.48 GHz | at least 11 dB | 12.43 dB | 12.54 dB | ss_hot_bcs | 15.04 dB | 12.50 dB |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -12.49 dB | -11.84 dB | ss_hot | -15.58 dB | |
+| Rollett K, 0.1 to 20 GHz, all eight codes | above 1 | 161 | 2.66 | ss_hot_bcs | 2.91 | |
 | \|delta\|, 0.1 to 20 GHz, all eight codes | below 1 | 0.985 | 0.986 | ff_cold_wcs | 0.984 | |
-| noise figure, .noise, source at 290 K | at most 4.5 dB (stretch 3 dB at tt) | 3.10 dB | 3.13 dB | ss_hot | 2.38 dB | 3.18 dB |
-| IIP3 per tone after trim | at least -10 dBm (stretch -7 dBm at tt) | -8.36 dBm (tt) | -8.28 dBm | ss_cold | -7.57 dBm, stretch missed | -7.79 dBm |
-| IIP3 spread across corners | at most 3 dB | 1.66 dB | 1.39 dB | | | |
-| IIP3 over 20 mismatch samples, each trimmed, at tt and ff_hot_wcs | at least -10 dBm | -8.54 dBm | -8.24 dBm | ff_hot_wcs sample 3 | | |
+| noise figure, .noise, source at 290 K | at most 4.5 dB (stretch 3 dB at tt) | 3.10 dB | 3.16 dB | ss_hot | 2.40 dB | 3.21 dB |
+| IIP3 per tone after trim | at least -10 dBm (stretch -7 dBm at tt) | -8.36 dBm (tt) | -8.16 dBm | ss_cold | -7.48 dBm, stretch missed | -7.67 dBm |
+| IIP3 spread across corners | at most 3 dB | 1.66 dB | 1.28 dB | | | |
+| IIP3 over 20 mismatch samples, each trimmed, at tt and ff_hot_wcs | at least -10 dBm | -8.54 dBm | -8.21 dBm | ff_hot_wcs sample 1 | | |
 | supply power, idle, both pins | at most 36 mW at tt | 33.64 mW | | | 35.13 mW | |
-| gain of a 2.44 GHz tone, transient, own bias | at least 11 dB | 12.45 dB | 12.57 dB | ss_hot_bcs | 15.11 dB | |
+| gain of a 2.44 GHz tone, transient, own bias | at least 11 dB | 12.45 dB | 12.54 dB | ss_hot_bcs | 15.01 dB | |
 | M1 current 20 us after a supply ramp from 0 | at least 1 mA | 4.63 mA | 4.89 mA | ss_hot_bcs | 7.77 mA | |
 | bias loop phase margin, double injection, codes 0, 7 and trimmed | at least 45 deg | 78.3 deg | 78.4 deg | ff_cold | 80.7 deg | |
-| M1 overdrive V_GS - V_th at -40 and 85 C against 27 C (own row) | within 3 % | 1.27 % | 1.68 % | ss_hot_bcs | 0.98 % | |
-| model IIP3 against the two-tone, same die and code | within 2 dB | 0.51 dB | 0.49 dB | ss_cold | 0.31 dB | |
+| M1 overdrive V_GS - V_th at -40 and 85 C against 27 C (own row) | within 3 % | 1.27 % | 1.69 % | ss_hot_bcs | 0.98 % | |
+| model IIP3 against the two-tone, same die and code | within 2 dB | 0.51 dB | 0.48 dB | ss_cold | 0.30 dB | |
 
-Run E3 is `signoff run signoff/lna.toml` on commit e053ae2, with the leaves built by `make extracted`. Its verdict was SIGNOFF PASS, with the stretch row iip3_typical printed as missed (-7.57 dBm at tt) and nf_typical met (2.38 dB), and it took 15.5 minutes on 8 cores. Its planted fault, the follower's sink M5 drawn at L = 0.13 um in the buffer's schematic and layout alike, was caught by the iip3 row (-13.28 dBm at ss_cold, 5 of 7 corners below -10 dBm). Run S1 is `signoff sim signoff/lna.toml sparam noise tran twotone power startup loop vod model --schematic` on commit a9aeae7, before the package ground; it has not been run again on the schematic. The trim picked codes 4, 3, 3, 7, 6, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs, and the model's own trim search picked the same codes from the block figures. K is now set by the package ground, not by the circuit alone: it was 163 with an ideal die ground, and `doc/notes/package-ground.md` explains the fall and the fix. The input 1 dB compression point is given in the datasheet from `make p1db`.
+Run E4 is `signoff run signoff/lna.toml` on commit d6fd82c, with the leaves built by `make extracted`. Its verdict was SIGNOFF PASS, with the stretch row iip3_typical printed as missed (-7.48 dBm at tt) and nf_typical met (2.40 dB); every mode row was met. It took 15.2 minutes on 8 cores, while the RF wake-up record ran beside it on one core. Both planted faults were caught: the follower's sink M5 drawn at L = 0.13 um in the buffer's schematic and layout alike failed the iip3 row, and the enable switch driven from en instead of enb failed the off_current row (47 mA with en low). The trim picked codes 4, 3, 3, 7, 6, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs, as in run E3 before the mode circuits, and the model's own trim search picked the same codes from the block figures. The mode circuits cost high-gain S21 0.015 dB at ss_hot_bcs and at most 0.16 dB at any corner (ff_hot_wcs) against run E3 (`signoff run signoff/lna.toml` on commit e053ae2, which gave 12.55 dB at ss_hot_bcs and 15.15 dB at tt). Run S1 is `signoff sim signoff/lna.toml sparam noise tran twotone power startup loop vod model --schematic` on commit a9aeae7, before the package ground; it has not been run again on the schematic. K is set by the package ground, not by the circuit alone: it was 163 with an ideal die ground, and `doc/notes/package-ground.md` explains the fall and the fix. The input 1 dB compression point is given in the datasheet from `make p1db`.
 
-The drawn core alone (`signoff run signoff/lna_core.toml`, run C2 on commit bf52a89) passes the kit's DRC, LVS against the leaves' schematics, and extraction. Its start-up row holds at its three corners with the core's coils, bond wire and ground bonds (7.76 mA at tt, 7.42 mA at ss_cold, 6.11 mA at ff_hot), and both planted faults are caught: a via left out of stage 2 fails LVS, and the start-up pull-up drawn at L = 1 um in the schematic and the layout alike leaves the core unbiased. Its verdict is SIGNOFF PASS. The drawn buffer and its decoupling (`signoff run signoff/lna_buffer.toml`, run B1 on commit bf52a89) pass DRC, LVS and extraction too. The project's own row on the buffer alone, its voltage gain from o2 (driven through 58 ohm) into 50 ohm at 2.44 GHz, is at least -6 dB and measured -5.50 dB at tt, -5.31 dB at ss_cold and -5.79 dB at ff_hot, and both planted buffer faults are caught (the sink's drain vias left out fail LVS, the sink at L = 0.13 um fails the gain row). Its verdict is SIGNOFF PASS.
+The drawn core alone (`signoff run signoff/lna_core.toml`) passes the kit's DRC, LVS against the leaves' schematics, and extraction, with both mode pins on its edge. Its start-up row holds at its three corners with the core's coils, bond wire and ground bonds, and both planted faults are caught: a via left out of stage 2 fails LVS, and the start-up pull-up drawn at L = 1 um in the schematic and the layout alike leaves the core unbiased. The drawn buffer and its decoupling (`signoff run signoff/lna_buffer.toml`) pass DRC, LVS and extraction too. The project's own row on the buffer alone, its voltage gain from o2 (driven through 58 ohm) into 50 ohm at 2.44 GHz, is at least -6 dB, and both planted buffer faults are caught (the sink's drain vias left out fail LVS, the sink at L = 0.13 um fails the gain row). The figures of both configurations are in the CI run below.
 
-CI (`.ci/run`) was run in a clean clone of commit 960d085 with an empty HOME, on 8 cores, with a copy of the shared lock beside it: it exited 0 in 17 min 52 s. `make test` passed 199 tests, and the three configurations gave SIGNOFF PASS, `signoff/lna.toml` with exactly the figures of run E3 (the stretch row iip3_typical printed missed at -7.57 dBm, the planted buffer fault caught). The drawn cells' configurations run beside the amplifier's. `signoff run CONFIG --release` on commit 38bf25a gave SIGNOFF PASS for all three. The commit after 960d085 changes only this README, to name this run. An earlier run on commit b5330dd, before the package subcircuit and the number parser were shared, passed the same way in 17 min 28 s.
+CI_RUN_PARAGRAPH
 
 Runs outside CI, each recorded in `doc/runs/` with its command and commit:
 
@@ -142,6 +142,46 @@ The ground is where the stability margin lives. With every return through one co
 | vssd | ground | | return of the buffer's decoupling, to the paddle through its own down-bond |
 | gls | ground | | far end of Ls, to the paddle on its own |
 | g1, s1, d1 | pad | | M1's gate, M1's source and the tank, where Lg, Ls and Ld meet the die; the package puts each pad's allowance here |
+
+## Modes
+
+Two pins set the mode, each driven to 0 or VDD through 1 kohm like the trim pins. The normal mode is en high and lg low, and the specification's rows are judged there. The modes have rows of the project's own in `signoff/lna.toml`, judged in run E4 at every corner with the code that the trim search picks in the normal mode.
+
+### Enable
+
+en low turns the amplifier off while I_REF keeps flowing into iref. In lna_startup a minimum inverter drives the switch M_OFF (2 by 0.13 um), which returns the iref line to vss at 5 to 9 mV. Every mirror of the bias then stops, the start-up's pull-up holds the loop PMOS off as it does without I_REF, and the trim pins keep their code. An enable that only forced the loop, the gates and vbn would leave the trim DAC and its mirrors running, 50 to 74 uA depending on the code. en rising is a start-up from a reference step, with no new trim search.
+
+The enable bench (`benches/rfbench.py enable`) runs one bias-only transient whose largest step is 1 ns, en low from the start, high at 1 us, low at 4 us and high again at 4.3 us. The off current is the current of both supply pins before en rises, and each wake-up lasts until M1's, M3's and M5's currents stay within the error worth 0.5 dB of gain (5.96, 5.49 and 6.01 percent, calibrated on the AC bench by `make wakeup-calibration`). A 2 ps transient of a 2 us wake-up would cost about 15 minutes a corner, so the RF wake-up is a recorded run at tt (`make rf-wakeup`).
+
+| figure | limit (own) | worst (E4) | at | tt (E4) |
+|---|---|---|---|---|
+| supply current with en low, both pins, iref apart | at most 2 uA at tt | 15.3 uA, printed only | ff_hot_wcs | 0.34 uA |
+| iref pin with en low | | 20.01 uA at 9.3 mV | ss_hot | 20.01 uA at 6.6 mV |
+| wake-up from en rising, later of two | at most 2 us | 1.08 us | ff_hot_wcs | 0.62 us |
+| wake-up after 300 ns off | | 0.63 us | ff_cold_wcs | 0.51 us |
+
+The off current at the hot corners is subthreshold leakage of M5, M1 and M3, whose gates rest near 0.1 V once the mirrors stop (`doc/notes/enable-off-leakage.md`). RF_WAKEUP_SENTENCE
+
+### Low gain
+
+lg high lowers the gain by about 10 dB ahead of M3. M3 runs at M1's overdrive and would limit IIP3 near -3 dBm at tt whatever follows it, so a step at o2 could not reach the aim. The step is a switched leg across the tank from d1 to vdd: R_LG (rppd, 20 by 0.6 um, about 11 ohm) in series with the PMOS M_LG (72 fingers of 5 um, about 6 ohm at tt), whose source is at vdd and whose gate comes from a minimum inverter. R_LG is rppd, because an rsil leg with a narrower switch spread the step over 3.2 dB across the corners (`doc/notes/lowgain-step-spread.md`). C_T shrank from 21.6 to 19.3 um units to make room for the leg's off capacitance, and the coils kept their values.
+
+| figure, low gain | limit (own) | worst (E4) | at | tt (E4) |
+|---|---|---|---|---|
+| S21 step below the normal mode, 2.40 to 2.48 GHz | 9 to 12 dB | 9.66 and 11.19 dB | ss_hot_bcs, ff_hot_wcs | 10.44 dB |
+| S21 | | 2.87 dB | ss_hot_bcs | 4.60 dB |
+| S11 | at most -7 dB | -11.59 dB | ss_hot | -15.06 dB |
+| K, 0.1 to 20 GHz | above 1 | 2.91 | ff_cold | 3.02 |
+| \|delta\|, 0.1 to 20 GHz | below 1 | 0.985 | ff_cold | 0.982 |
+| noise figure | at most 10 dB | 7.32 dB | ff_hot_wcs | 5.77 dB |
+| IIP3 per tone, two-tone at -20 dBm per tone | at least -3 dBm | -1.92 dBm | ss_cold | -0.33 dBm |
+| model IIP3 against the two-tone | within 2 dB | 1.28 dB | ff_cold_wcs | 0.96 dB |
+
+The low-gain IIP3 comes from the model bench, which runs the amplifier's two-tone in low gain and takes stage 1's block from it, with stage 2 and the buffer from the normal mode's block benches. In low gain S21 and NF fall outside the specification's rows, which hold in the normal mode.
+
+### Device voltages
+
+Switching either mode moves DC levels through the coupling capacitors, and the supply bond rings when 29 mA stops. `make device-voltages` runs lg high for 1 us and then en low for 1 us at ff_cold, ff_cold_wcs, ss_hot and ss_cold, and takes the largest voltage between every pair of terminals of every MOS device. The largest is 1.50 V, from M4's gate to the substrate at ff_cold, when C_C3 lifts the gate as en falls, and the largest gate-source and drain-source voltages are 1.41 V (start-up devices, on the die's vdd as it overshoots). The kit's safe-operating bounds for sg13_lv devices are 1.6 V for each pair, and no device exceeds them (`doc/runs/device_voltages.txt`, commit c61a9ce).
 
 ## Trim
 
