@@ -101,7 +101,7 @@ The core is drawn by Magic scripts in `layout/`: one file a leaf, each placing t
 
 ![lna_core](doc/lna_core_layout.png)
 
-The core is 226 by 419 um (94,717 um2 of bounding box, `signoff run signoff/lna_core.toml` on commit 67a112b), and the MIM capacitors take most of it: the decoupling array on top, stage 1 (left) and stage 2 (right) above the bias, and the start-up turned upright along the left edge. Stage 1's low-gain leg and its inverter sit at its right end, above stage 2, and the enable switch and its inverter at the lower end of the start-up. Two Metal5 buses on the right carry vdd and vss. o2, vbn and lg leave on the right edge towards the buffer, g1 and s1 on the left, and iref, the trim pins and en on the lower edge. The picture is written from the GDS by `make layout-png`.
+The core is 226 by 419 um (94,717 um2 of bounding box, `signoff run signoff/lna_core.toml` on commit 338b96b), and the MIM capacitors take most of it: the decoupling array on top, stage 1 (left) and stage 2 (right) above the bias, and the start-up turned upright along the left edge. Stage 1's low-gain leg and its inverter sit at its right end, above stage 2, and the enable switch and its inverter at the lower end of the start-up. Two Metal5 buses on the right carry vdd and vss. o2, vbn and lg leave on the right edge towards the buffer, g1 and s1 on the left, and iref, the trim pins and en on the lower edge. The picture is written from the GDS by `make layout-png`.
 
 | port of lna_core | layer | edge |
 |---|---|---|

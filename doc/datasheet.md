@@ -1,16 +1,20 @@
 # louver-front LNA datasheet
 
-louver-front is a 2.44 GHz low-noise amplifier for an IHP SG13G2 receiver, built from sg13_lv MOS on one 1.2 V supply. A cascode first stage with inductive source degeneration is matched to 50 ohm, a resistively loaded common-source stage adds gain, and a source follower drives a 50 ohm load. Both gain stages are biased at a constant overdrive by a replica loop, and a 3-bit trim, chosen once per die at 27 C and 1.2 V, corrects the resistor and replica spread, so that the input IP3 holds at every corner. The two gain stages, the bias, its start-up and the core's decoupling are drawn as one core of 224 by 418 um, and the buffer as a cell of 130.5 by 91.5 um beside its decoupling cell. The three coils are off the die.
+louver-front is a 2.44 GHz low-noise amplifier for an IHP SG13G2 receiver, built from sg13_lv MOS on one 1.2 V supply. A cascode first stage with inductive source degeneration is matched to 50 ohm, a resistively loaded common-source stage adds gain, and a source follower drives a 50 ohm load. Both gain stages are biased at a constant overdrive by a replica loop, and a 3-bit trim, chosen once per die at 27 C and 1.2 V, corrects the resistor and replica spread, so that the input IP3 holds at every corner. Two pins give two modes beside the normal one: en switches the amplifier off while the reference keeps flowing, and lg lowers the gain by about 10 dB for strong signals. The two gain stages, the bias, its start-up and the core's decoupling are drawn as one core of 226 by 419 um, and the buffer as a cell of 130.5 by 91.5 um beside its decoupling cell. The three coils are off the die.
 
 | main figure | typical (tt) | worst over the corners | limit |
 |---|---|---|---|
-| IIP3 per tone, after trim | -7.57 dBm | -8.28 dBm (ss_cold) | at least -10 dBm |
-| S21, 2.40 to 2.48 GHz | 15.15 dB | 12.55 dB (ss_hot_bcs) | at least 11 dB |
-| noise figure, 2.40 to 2.48 GHz | 2.38 dB | 3.13 dB (ss_hot) | at most 4.5 dB |
+| IIP3 per tone, after trim | -7.48 dBm | -8.16 dBm (ss_cold) | at least -10 dBm |
+| S21, 2.40 to 2.48 GHz | 15.04 dB | 12.54 dB (ss_hot_bcs) | at least 11 dB |
+| noise figure, 2.40 to 2.48 GHz | 2.40 dB | 3.16 dB (ss_hot) | at most 4.5 dB |
 | input 1 dB compression | -17.31 dBm | -18.00 dBm (ss_cold) | no limit |
 | supply power, both pins | 35.13 mW | | at most 36 mW at tt |
+| supply current with en low | 0.34 uA | 15.3 uA (ff_hot_wcs) | at most 2 uA at tt (own) |
+| wake-up from en rising | 0.62 us | 1.08 us (ff_hot_wcs) | at most 2 us (own) |
+| low-gain step | 10.44 dB | 9.66 to 11.19 dB | 9 to 12 dB (own) |
+| IIP3 per tone in low gain | -0.33 dBm | -1.92 dBm (ss_cold) | at least -3 dBm (own) |
 
-These are transistor figures on the six extracted leaves in the package below, from run E3 (P1dB from `make p1db`).
+These are transistor figures on the six extracted leaves in the package below, from run E4 (P1dB from `make p1db`). The rows marked own are the project's, for the modes; the others are the specification's, in the normal mode.
 
 ## Ports
 
@@ -18,8 +22,10 @@ These are transistor figures on the six extracted leaves in the package below, f
 |---|---|---|---|
 | rfin | in | AC, 0 V DC | 50 ohm input, through Lg |
 | rfout | out | AC, 0 V DC | 50 ohm output, AC coupled |
-| iref | in | 20 uA into the pin, which sits near 0.41 V | reference current; 0 A powers the amplifier down |
+| iref | in | 20 uA into the pin, which sits near 0.41 V (5 to 9 mV with en low) | reference current; 0 A also powers the amplifier down |
 | t0, t1, t2 | in | 0 or VDD, through 1 kohm | trim code, t2 the MSB |
+| en | in | 0 or VDD, through 1 kohm | high: on; low: off, I_REF still flowing, the code kept |
+| lg | in | 0 or VDD, through 1 kohm | high: low gain; low: normal gain |
 | vdd | supply | 1.08 to 1.32 V | core: stage 1 tank, stage 2 load, bias |
 | vddb | supply | the same supply as vdd, on its own bond wire | buffer drain and gate feed |
 | vss | ground | | die ground |
@@ -57,30 +63,30 @@ The corners are the specification's: tt (1.2 V, 27 C), ss_hot and ss_cold (slow 
 
 ## Results
 
-The limit column is the specification's. Every figure is the worst over the seven corners unless a corner is named, and every row is judged on transistors. The extracted column is run E3; the model column comes from the model bench of run E3, at the same die, corner and code as the transistors beside it.
+The limit column is the specification's, and its rows are judged in the normal mode (en high, lg low). Every figure is the worst over the seven corners unless a corner is named, and every row is judged on transistors. The extracted column is run E4; the model column comes from the model bench of run E4, at the same die, corner and code as the transistors beside it.
 
-| row | limit | extracted (E3) | at (E3) | model (E3) |
+| row | limit | extracted (E4) | at (E4) | model (E4) |
 |---|---|---|---|---|
-| S21, 2.40 to 2.48 GHz | at least 11 dB | 12.55 dB | ss_hot_bcs | 12.52 dB |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -11.85 dB | ss_hot | |
-| Rollett K, 0.1 to 20 GHz, all codes | above 1 | 2.65 | ss_hot_bcs | |
+| S21, 2.40 to 2.48 GHz | at least 11 dB | 12.54 dB | ss_hot_bcs | 12.50 dB |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -11.84 dB | ss_hot | |
+| Rollett K, 0.1 to 20 GHz, all codes | above 1 | 2.66 | ss_hot_bcs | |
 | \|delta\|, 0.1 to 20 GHz, all codes | below 1 | 0.986 | ff_cold_wcs | |
-| noise figure, source at 290 K | at most 4.5 dB | 3.13 dB | ss_hot | 3.18 dB |
-| noise figure at tt (stretch) | at most 3 dB | 2.38 dB, met | tt | 2.42 dB |
-| IIP3 per tone, after trim | at least -10 dBm | -8.28 dBm | ss_cold | -7.79 dBm |
-| IIP3 spread over the corners | at most 3 dB | 1.39 dB | | |
-| IIP3 over 20 mismatch samples at tt and ff_hot_wcs | at least -10 dBm | -8.24 dBm | ff_hot_wcs, sample 3 | |
-| IIP3 at tt (stretch) | at least -7 dBm | -7.57 dBm, missed | tt | -7.26 dBm |
+| noise figure, source at 290 K | at most 4.5 dB | 3.16 dB | ss_hot | 3.21 dB |
+| noise figure at tt (stretch) | at most 3 dB | 2.40 dB, met | tt | 2.43 dB |
+| IIP3 per tone, after trim | at least -10 dBm | -8.16 dBm | ss_cold | -7.67 dBm |
+| IIP3 spread over the corners | at most 3 dB | 1.28 dB | | |
+| IIP3 over 20 mismatch samples at tt and ff_hot_wcs | at least -10 dBm | -8.21 dBm | ff_hot_wcs, sample 1 | |
+| IIP3 at tt (stretch) | at least -7 dBm | -7.48 dBm, missed | tt | -7.18 dBm |
 | supply power, idle | at most 36 mW at tt | 35.13 mW | tt | |
-| gain of a 2.44 GHz tone, transient | at least 11 dB | 12.57 dB | ss_hot_bcs | |
+| gain of a 2.44 GHz tone, transient | at least 11 dB | 12.54 dB | ss_hot_bcs | |
 | M1 current 20 us after a supply ramp | at least 1 mA | 4.89 mA | ss_hot_bcs | |
 | bias loop phase margin | at least 45 deg | 78.4 deg | ff_cold | |
-| M1 overdrive drift, -40 and 85 C against 27 C (own row) | within 3 % | 1.68 % | ss_hot_bcs | |
-| model IIP3 against the two-tone | within 2 dB | 0.49 dB | ss_cold | |
+| M1 overdrive drift, -40 and 85 C against 27 C (own row) | within 3 % | 1.69 % | ss_hot_bcs | |
+| model IIP3 against the two-tone | within 2 dB | 0.48 dB | ss_cold | |
 
-The model's IIP3 reads high at every corner, by 0.18 dB at ff_cold to 0.49 dB at ss_cold.
+The model's IIP3 reads high at every corner, by 0.18 dB at ff_cold to 0.48 dB at ss_cold.
 
-Run E3 is `signoff run signoff/lna.toml` on commit e053ae2, with the six drawn leaves simulated from their extraction (capacitance, fingers merged, `make extracted`), the package and the frozen coils. Its verdict was SIGNOFF PASS, and it took 15.5 minutes on 8 cores. The drawn core and the drawn buffer pass the kit's DRC and LVS on their own (`signoff run signoff/lna_core.toml` and `signoff/lna_buffer.toml`). The specification's corner crossings (ss_cold_bcs, ss_hot_hv, ff_hot_bcs and the others) meet every binding row too (`make crossings`, commit bf52a89).
+Run E4 is `signoff run signoff/lna.toml` on commit d6fd82c, with the six drawn leaves simulated from their extraction (capacitance, fingers merged, `make extracted`), the mode circuits drawn, the package and the frozen coils. Its verdict was SIGNOFF PASS, and it took 15.2 minutes on 8 cores. The drawn core and the drawn buffer pass the kit's DRC and LVS on their own (`signoff run signoff/lna_core.toml` and `signoff/lna_buffer.toml`). The specification's corner crossings (ss_cold_bcs, ss_hot_hv, ff_hot_bcs and the others) met every binding row on commit bf52a89, before the mode circuits (`make crossings`); they have not been run again since.
 
 ## Compression
 
@@ -98,35 +104,64 @@ The input 1 dB compression point of a single 2.44 GHz tone, on the die trimmed a
 
 P1dB sits 9.6 to 10.0 dB below IIP3, close to the 9.64 dB of a pure third-order curve. It was not run over mismatch samples.
 
+## Modes
+
+| mode | en | lg | what it does |
+|---|---|---|---|
+| normal | high | low | every row of the specification |
+| low gain | high | high | about 10 dB less gain ahead of M3, for strong signals |
+| off | low | either | bias stopped, I_REF still flowing, the trim code kept |
+
+Each figure below is from run E4 at the code that the trim search picks in the normal mode, on transistors. The normal mode's S21 is the sparam bench's, and the low-gain figures are the lowgain bench's (S-parameters, noise) and the model bench's (two-tone IIP3 in low gain, tones at 2.43 and 2.45 GHz, -20 dBm each). The off current is both supply pins with en low, the iref pin's 20 uA apart, and the wake-up is the enable bench's, the later of the two wake-ups from en rising.
+
+| corner | code | S21, normal | S21, low gain | step | NF, low gain | IIP3, low gain | S11, low gain | K, low gain | off current | wake-up |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 15.04 dB | 4.60 dB | 10.44 dB | 5.77 dB | -0.33 dBm | -15.06 dB | 3.02 | 0.34 uA | 0.62 us |
+| ss_hot | 3 | 13.77 dB | 3.36 dB | 10.42 dB | 7.19 dB | -1.20 dBm | -11.59 dB | 3.10 | 1.17 uA | 1.02 us |
+| ss_cold | 3 | 14.46 dB | 4.62 dB | 9.84 dB | 5.31 dB | -1.92 dBm | -12.74 dB | 3.08 | 0.004 uA | 0.69 us |
+| ss_hot_bcs | 7 | 12.54 dB | 2.87 dB | 9.66 dB | 6.90 dB | -1.55 dBm | -12.98 dB | 3.10 | 1.18 uA | 0.69 us |
+| ff_cold | 6 | 16.24 dB | 5.95 dB | 10.29 dB | 4.31 dB | 0.24 dBm | -15.84 dB | 2.91 | 0.19 uA | 0.55 us |
+| ff_hot_wcs | 2 | 14.09 dB | 2.90 dB | 11.19 dB | 7.32 dB | -0.20 dBm | -11.97 dB | 3.08 | 15.3 uA | 1.08 us |
+| ff_cold_wcs | 2 | 16.48 dB | 5.64 dB | 10.84 dB | 4.87 dB | 0.07 dBm | -15.03 dB | 3.00 | 0.19 uA | 0.73 us |
+| limit (own) | | at least 11 dB (specification's) | | 9 to 12 dB | at most 10 dB | at least -3 dBm | at most -7 dB | above 1 | at most 2 uA at tt | at most 2 us |
+
+In low gain S21 and NF fall outside the specification's rows, which hold in the normal mode only. |delta| in low gain is at most 0.985 (ff_cold). The model's IIP3 in low gain reads 0.29 to 1.28 dB above the two-tone, more than in the normal mode, because stage 1's block is taken from the same two-tone while stage 2 and the buffer keep their normal-mode blocks. Stage 1's own IIP3 in low gain is +0.38 dBm (ss_hot_bcs) to +5.67 dBm (ff_cold_wcs), referred to the source, and bounds what low gain can reach. The supply current with en low at the hot corners is leakage of M5, M1 and M3.
+
+The switch costs the normal mode's S21 at most 0.16 dB against run E3 at any corner, and 0.015 dB at ss_hot_bcs, where S21 is lowest. The wake-up needs no new trim search, because the trim pins keep their code while en is low, and after 300 ns off it is 0.44 to 0.63 us. It is timed on M1's, M3's and M5's currents against the current error worth 0.5 dB of gain (5.96, 5.49 and 6.01 percent, from `make wakeup-calibration`, commit ca34e47). RF_WAKEUP_DATASHEET
+
+![wake-up](datasheet/wakeup.png)
+
+Switching a mode moves DC levels through the coupling capacitors. Over lg high for 1 us and then en low for 1 us, the largest voltage between any two terminals of any MOS device is 1.50 V (M4's gate to the substrate at ff_cold, as C_C3 lifts the gate when en falls), under the kit's safe-operating bound of 1.6 V for sg13_lv devices (`make device-voltages`, commit c61a9ce, at ff_cold, ff_cold_wcs, ss_hot and ss_cold).
+
 ## Power-down
 
-With no current into iref the start-up cell holds the loop's PMOS off, and the amplifier stays off after a supply ramp. The startup bench of run E3 ramps the supply a second time with iref at 0 A and reads the currents 20 us later.
+With no current into iref the start-up cell holds the loop's PMOS off, and the amplifier stays off after a supply ramp, as it does with en low. The startup bench of run E4 ramps the supply a second time with iref at 0 A and reads the currents 20 us later.
 
 | corner | M1 current | supply current, both pins |
 |---|---|---|
 | tt | 0.02 uA | 1.5 uA |
 | ss_cold | 0.0001 uA | 0.8 uA |
-| ss_hot | 0.04 uA | 1.9 uA |
+| ss_hot | 0.05 uA | 1.9 uA |
 | ss_hot_bcs | 0.06 uA | 1.8 uA |
 | ff_cold | 0.007 uA | 1.3 uA |
 | ff_hot_wcs | 3.4 uA | 15.7 uA |
 | ff_cold_wcs | 0.005 uA | 1.4 uA |
 
-The largest figure, at ff_hot_wcs, is leakage. No row of the specification covers the power-down state.
+The largest figure, at ff_hot_wcs, is leakage. No row of the specification covers the power-down state; the enable's off current is a row of the project's own.
 
 ## Trim
 
 The trim current is I_T = I_REF (0.70 + 0.0857 code), set by the pins t2 t1 t0. It runs once per die at 27 C and 1.2 V. For each code it measures the gain at 2.44 GHz from the 50 ohm source into the 50 ohm load, and takes the code whose gain is nearest 15.16 dB (the typical die at code 4), the lower code on a tie, among the codes up to the gain's peak. Past the peak, o2 runs out of room and the gain falls back, so those codes are never used. The code is then held over supply and temperature.
 
-| corner | code (E3) | the model's own pick | S21 at that code |
+| corner | code (E4) | the model's own pick | S21 at that code |
 |---|---|---|---|
-| tt | 4 | 4 | 15.15 dB |
-| ss_hot | 3 | 3 | 13.92 dB |
-| ss_cold | 3 | 3 | 14.58 dB |
-| ss_hot_bcs | 7, at the end of the range | 7 | 12.55 dB |
-| ff_cold | 6 | 6 | 16.30 dB |
-| ff_hot_wcs | 2 | 2 | 14.25 dB |
-| ff_cold_wcs | 2 | 2 | 16.63 dB |
+| tt | 4 | 4 | 15.04 dB |
+| ss_hot | 3 | 3 | 13.77 dB |
+| ss_cold | 3 | 3 | 14.46 dB |
+| ss_hot_bcs | 7, at the end of the range | 7 | 12.54 dB |
+| ff_cold | 6 | 6 | 16.24 dB |
+| ff_hot_wcs | 2 | 2 | 14.09 dB |
+| ff_cold_wcs | 2 | 2 | 16.48 dB |
 
 The model's own trim search, run on the block figures alone, picks the same code at every corner. At ss_hot_bcs the target is out of reach and that corner takes code 7.
 
@@ -140,7 +175,7 @@ No row of the specification covers S22. At tt, code 4, S22 is -2.15 dB at 2.44 G
 
 | cell | size | area of bounding box | run |
 |---|---|---|---|
-| lna_core | 224 by 418 um | 93,542 um2 | C2 (`signoff run signoff/lna_core.toml`, commit bf52a89) |
+| lna_core | 226 by 419 um | 94,717 um2 | `signoff run signoff/lna_core.toml`, commit 338b96b |
 | lna_buffer | 130.5 by 91.5 um | 11,946 um2 | B1 (`signoff run signoff/lna_buffer.toml`, commit bf52a89) |
 | lna_decap_buffer | 6 by 6 MIM units with R_D | 40,093 um2 | B1 |
 
