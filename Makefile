@@ -1,7 +1,7 @@
 # louver-front LNA
 
 CELLS := lna_stage1 lna_stage2 lna_buffer lna_bias lna_startup lna_decap lna_decap_buffer
-BENCHES := sparam noise tran twotone power startup loop vod model lowgain
+BENCHES := sparam noise tran twotone power startup loop vod model lowgain enable
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST_DIR := build/netlist

@@ -12,7 +12,9 @@ each case that held, its fix and the test or run that covers it. A run named "si
 unless another run is named. Run E1 is the same command on commit de5474f with the drawn leaves
 extracted, and run C1 is ``signoff run signoff/lna_core.toml`` on commit ce52238. Run R3, on commit 30a9cb2, had no package and trimmed by M1's gm/I_D.
 Run E3 is ``signoff run signoff/lna.toml`` on commit e053ae2, with six drawn leaves extracted and
-the package ground, pads and re-tuned coils; it gave SIGNOFF PASS.
+the package ground, pads and re-tuned coils; it gave SIGNOFF PASS. Run E4 is the same command on
+commit d6fd82c, with the enable and low-gain circuits drawn into the leaves and their rows in
+``signoff/lna.toml``; it gave SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -312,19 +314,35 @@ the package ground, pads and re-tuned coils; it gave SIGNOFF PASS.
      - An enable that forces only the loop, the gates and vbn leaves the bias mirrors running,
        50 to 74 uA against a 2 uA aim.
      - serious
-     - The enable returns the iref line to vss, so every mirror stops.
-     - Not built yet: the enable pin and its bench are open in ``signoff/pending``.
+     - en low returns the iref line to vss through M_OFF (2 by 0.13 um, driven by a minimum
+       inverter in lna_startup), so every mirror stops and the start-up holds the loop off as
+       without I_REF; the trim pins keep their code.
+     - Run E4, enable bench: off current 0.34 uA at tt (row at most 2 uA), printed at every
+       corner up to 15.3 uA at ff_hot_wcs (leakage, ``doc/notes/enable-off-leakage.md``); the
+       iref line sits at 5 to 9 mV; wake-up from en rising 1.08 us at worst (ff_hot_wcs, row at
+       most 2 us). The planted fault with M_OFF driven from en instead of enb is caught by
+       off_current (47 mA with en low).
    * - T4
      - A low-gain step at o2 cannot pass M3's limit near -3 dBm at tt, and an NMOS switch from
        vdd to o2 never conducts.
      - serious
-     - A switched resistor across the tank from d1 to vdd through a PMOS.
-     - Not built yet: the low-gain mode and its rows are open in ``signoff/pending``.
+     - A switched leg across the tank from d1 to vdd: R_LG (rppd, 20 by 0.6 um) in series with
+       M_LG (PMOS, 72 fingers of 5 um, source at vdd). C_T shrank to 19.3 um units for its off
+       capacitance; the coils kept their values.
+     - Run E4, lowgain and model benches at every corner, code from the normal mode: step 9.66
+       (ss_hot_bcs) to 11.19 dB (ff_hot_wcs), IIP3 at least -1.92 dBm (ss_cold), S11 at most
+       -11.59 dB, K at least 2.91 with \|delta\| at most 0.985, NF at most 7.32 dB. The normal
+       mode's S21 lost at most 0.16 dB against run E3 (0.015 dB at ss_hot_bcs).
    * - T5
      - A wake-up bench at 2 ps steps costs about 15 minutes a corner.
      - serious
-     - Wake-up in CI from a bias-only transient with 1 ns steps, one RF wake-up as a record.
-     - Not built yet, with the enable (``signoff/pending``).
+     - Wake-up in CI from a bias-only transient with 1 ns steps, against current bounds
+       calibrated on the AC bench (``make wakeup-calibration``); one RF wake-up at tt with 2 ps
+       steps as a record (``make rf-wakeup``). The two-tone and model transients went from 2 ps
+       to 4 ps steps, which moved IIP3 by at most 0.005 dB at tt, ss_cold and ff_hot_wcs
+       (``make twotone-step``), and the trim search reads its operating point off its I_REF sweep.
+     - Run E4 took 97.5 core-minutes of benches against 111 in the CI run of commit 960d085, and
+       15.2 minutes on 8 cores (``make ci-budget``, ``doc/runs/ci_budget.txt``). CI_TIME_SENTENCE
    * - T-m1
      - The own layout-rule rows of lna_core.toml can never pass, because signoff judges a command
        bench by the netlist it simulates.
@@ -352,20 +370,26 @@ the package ground, pads and re-tuned coils; it gave SIGNOFF PASS.
    * - T-m4
      - When en falls at ff_cold, o2 jumps about 0.4 V and C_C3 lifts M4's gate above vddb.
      - minor
-     - Device voltages over the mode changes are measured against the kit's rating.
-     - Not built yet, with the modes (``signoff/pending``).
+     - Device voltages over the mode changes are measured against the kit's safe-operating
+       bounds for sg13_lv devices (1.6 V for each terminal pair, in the kit's MOS model cards).
+     - ``make device-voltages`` (commit c61a9ce) at ff_cold, ff_cold_wcs, ss_hot and ss_cold, lg
+       high for 1 us then en low for 1 us: largest 1.50 V (M4's gate to the substrate at
+       ff_cold), largest V_GS and V_DS 1.41 V; no device over 1.6 V.
    * - T-m5
      - In low gain, S21 and NF fall outside the specification's rows, which hold in the normal
        mode.
      - minor
-     - The datasheet and lna.toml will say so when low gain is built.
-     - Not built yet, with the modes.
+     - The datasheet and the rows' descriptions in lna.toml say that the specification's rows
+       hold in the normal mode and that the low-gain rows are the project's own.
+     - Run E4: low-gain S21 2.87 dB at ss_hot_bcs, NF up to 7.32 dB; datasheet, section Modes.
    * - T-m6
      - Stage 1's own IIP3 from the block benches is lower than the memoryless prediction, so low
        gain must be budgeted on the block figures.
      - minor
-     - The low-gain budget uses the model bench's block figures.
-     - Not built yet, with the modes.
+     - The model bench runs in low gain too, with stage 1's block taken from the low-gain
+       two-tone, and its IIP3 is held to the two-tone by the row lg_model_iip3.
+     - Run E4: stage 1's own IIP3 in low gain +0.38 (ss_hot_bcs) to +5.67 dBm (ff_cold_wcs); the
+       low-gain model within 1.28 dB of the two-tone (ff_cold_wcs).
 
 The power-down pull-up is switched on only without I_REF (start-up cell, M_ZN to M_PU). The
 startup bench ramps the supply a second time with no reference current and prints M1's current and

@@ -60,6 +60,11 @@ Runs outside CI, each recorded in `doc/runs/` with its command and commit:
 | datasheet-plots | datasheet_plots.txt | the datasheet's S-parameter and noise plots and S22 at tt on the six extracted leaves (commit d6b3c41): S21 15.14 dB, S11 -15.58 dB, NF 2.38 dB worst in the band, S22 -2.15 dB at 2.44 GHz; the IIP3 plot still comes from model-codes on commit 7505fd4 |
 | finger-split | finger_split_twotone.txt | twotone run time on schematic, finger-split and merged netlists (commit b0d8fcb) |
 | s21-mismatch | s21_mismatch_ss_hot_bcs.txt | S21 over 20 mismatch samples at ss_hot_bcs on the extracted leaves (commit e01ad1e, before the package ground): 12.45 to 13.84 dB, sigma 0.35 dB, against at least 11 dB |
+| wakeup-calibration | wakeup_calibration.txt | the current error of M1, M3 and M5 worth 0.5 dB of gain at the seven corners, from I_REF stepped by 10 percent on the AC bench with the code held (commit ca34e47): 5.96, 5.49 and 6.01 percent at the tightest corners, the bounds of the enable bench |
+| rf-wakeup | rf_wakeup.txt | RF_WAKEUP_TABLE |
+| device-voltages | device_voltages.txt | the largest voltage between any two terminals of every MOS device over lg high and en low, at ff_cold, ff_cold_wcs, ss_hot and ss_cold (commit c61a9ce): 1.50 V at most (M4's gate to the substrate at ff_cold), under the kit's 1.6 V for sg13_lv devices |
+| twotone-step | twotone_step.txt | the two-tone at tt, ss_cold and ff_hot_wcs with the benches' 4 ps step, and the same decks rerun at 2 ps: IIP3 moved by at most 0.005 dB and the gain by 0.006 dB (TWOTONE_STEP_COMMIT) |
+| ci-budget | ci_budget.txt | core-minutes of each bench of run E4: 97.5 in all, 45.3 of them two-tones (47 runs with the mismatch samples) and 31.0 the model bench, whose longest run, 291 s, is the longest of the sign-off |
 | follower-room | follower_room.txt | IM3 against input power at ss_cold on the extracted leaves (commit 16c493f, before the package ground): IM3 rises from -75.97 to -57.77 dBm as the input rises 6 dB (3.03 dB/dB), so IIP3 holds at -8.49 and -8.65 dBm and the follower is not clipping |
 
 Record targets each rebuild the extraction first, so run them one at a time. The schematic redraw was checked once against the generated netlists it replaced (`doc/runs/schematic_redraw.txt`, every device identical).
@@ -73,7 +78,7 @@ make typical    # Python packages, netlists, layout, extraction, every bench onc
 make test       # Python packages, netlists from xschem, the layout, then the pytest tests
 ```
 
-`make typical` runs the sparam, noise, tran, twotone, power, startup, loop, vod and model benches once at tt. `make layout` draws the leaves and the core with Magic into `build/gds/`, and `make extracted` extracts each drawn leaf (`signoff extract layout/leaves.toml CELL`) and merges its fingers into `build/merged/`, the netlists that `signoff/lna.toml` simulates. `make signoff` runs the three configurations: `signoff/lna.toml`, every row at every corner with the 20 mismatch samples at tt and ff_hot_wcs, the model bench and the planted buffer fault, in about 15.5 minutes on 8 cores (run E3); `signoff/lna_core.toml`, the drawn core's DRC, LVS, extraction, start-up and planted faults, in about a minute; and `signoff/lna_buffer.toml`, the drawn buffer's and its decoupling's DRC, LVS, extraction, gain row and planted faults, in under a minute. `.ci/run` installs what it needs, builds the netlists, the layout and the extractions, runs `make test` and the sign-off of every configuration in `signoff/`, and prints `signoff/pending`, the list of what is still open.
+`make typical` runs the sparam, noise, tran, twotone, power, startup, loop, vod, model, lowgain and enable benches once at tt. `make layout` draws the leaves and the core with Magic into `build/gds/`, and `make extracted` extracts each drawn leaf (`signoff extract layout/leaves.toml CELL`) and merges its fingers into `build/merged/`, the netlists that `signoff/lna.toml` simulates. `make signoff` runs the three configurations: `signoff/lna.toml`, every row at every corner with the 20 mismatch samples at tt and ff_hot_wcs, the model bench, the mode benches and the two planted faults, in about 15 minutes on 8 cores (run E4); `signoff/lna_core.toml`, the drawn core's DRC, LVS, extraction, start-up and planted faults, in about a minute; and `signoff/lna_buffer.toml`, the drawn buffer's and its decoupling's DRC, LVS, extraction, gain row and planted faults, in under a minute. `.ci/run` installs what it needs, builds the netlists, the layout and the extractions, runs `make test` and the sign-off of every configuration in `signoff/`, and prints `signoff/pending`, the list of what is still open.
 
 ## Blocks
 
@@ -202,8 +207,8 @@ The gain split was checked on the model (`make gain-split`). Moving gain between
 | xschem/ | leaf schematics, drawn by hand |
 | layout/ | Magic scripts of the six leaves and the core, the EXTBlock fix, the finger merge, the own layout rules, the layout pictures and the leaves' extraction configuration |
 | spice/ | lna_core, lna_top, coil, package |
-| benches/ | ngspice decks (power, startup, the core's start-up, the buffer's gain), the command benches (sparam, noise, tran, twotone, vod, loop, model, and p1db in records.toml), the loop bench's open core, the scripts and patches of the recorded runs (package and ground cases, coil re-tune, gain split, model records, datasheet plots, netlist comparison) |
-| lna/ | measurement code: readers, two-tone IIP3 of the amplifier and of a block, 1 dB compression, Taylor coefficients, trim choice and search, S-parameters, noise figure, loop gain by double injection, the ground tolerance, and the cascade model |
+| benches/ | ngspice decks (power, startup, the core's start-up, the buffer's gain), the command benches (sparam, noise, tran, twotone, vod, loop, model, lowgain, enable, and p1db, device voltages, the wake-up calibration and the RF wake-up in records.toml), the loop bench's open core and the enable bench's probe core, the scripts and patches of the recorded runs (package and ground cases, coil re-tune, gain split, model records, datasheet plots, netlist comparison) |
+| lna/ | measurement code: readers, two-tone IIP3 of the amplifier and of a block, 1 dB compression, Taylor coefficients, trim choice and search, S-parameters, noise figure, loop gain by double injection, the ground tolerance, wake-up timing and its current bounds, device voltages against the kit's rating, and the cascade model |
 | tests/ | pytest tests, the inputs they read (tests/cases) and the planted faults (tests/faults) |
 | signoff/ | the configurations (the amplifier, the drawn core, the drawn buffer), the locked limits (those three and the die's) and the pending list |
 | doc/ | datasheet and its plots, design review table, design notes and recorded runs |

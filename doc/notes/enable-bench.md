@@ -46,3 +46,9 @@ On the schematic leaves, from `signoff sim signoff/lna.toml enable --corner CORN
 | ff_cold_wcs | 0.26 uA | 20.01 uA at 5.3 mV | 0.63 us | 0.52 us |
 
 M1 is the last current to settle at every corner. The second wake-up, after 300 ns off, is faster because the bias has not fully discharged. The off-current row holds at tt only, and the note "Off current at the hot corners" explains the hot corners.
+
+On the extracted leaves in run E4 (`signoff run signoff/lna.toml`, commit d6fd82c) the off current is 0.34 uA at tt and 15.3 uA at ff_hot_wcs, and the later wake-up is 0.55 us (ff_cold) to 1.08 us (ff_hot_wcs). Every wake-up settled.
+
+## RF wake-up
+
+`make rf-wakeup` runs one 2.44 GHz tone at -30 dBm through en low, high at 0.1 us, low at 2.1 us and high again at 2.4 us, at tt with 2 ps steps, and times the tone's gain into 0.5 dB of its final value. The first run, on commit b8ce8a8, stopped when ngspice hit the 25-minute limit that the command benches give every deck; the simulation needs about 0.37 s of wall time per ns on the extracted leaves, so about 27 minutes for 4.4 us. The RF wake-up deck now has 55 minutes.
