@@ -9,13 +9,14 @@ louver-front is a two-stage CMOS low-noise amplifier for a 2.4 GHz receiver on I
              Lg                                                      rfout
  rfin ---/\/\/\--- g1 --+-- lna_stage1 --- d1 --- lna_stage2 --- o2 --- lna_buffer ---> 50 ohm
                         |    M1 / M2        |      M3, R_L2             M4 / M5
+                        |  lg -> R_LG, M_LG |                             |
                        Ls                  Ld                             |
                         |                   |                             | vbn
                   gls (paddle)             vdd                            |
                  va ---------------- lna_bias ----------------------------+
                          vg2 -------  replica loop, OTA, trim DAC  <--- iref, t2 t1 t0
                                           |
-                                     lna_startup        lna_decap on vdd, lna_decap_buffer on vddb (return vssd)
+                          en ---> lna_startup, M_OFF    lna_decap on vdd, lna_decap_buffer on vddb (return vssd)
 ```
 
 ## Results
