@@ -62,7 +62,7 @@ Runs outside CI, each recorded in `doc/runs/` with its command and commit:
 | finger-split | finger_split_twotone.txt | twotone run time on schematic, finger-split and merged netlists (commit b0d8fcb) |
 | s21-mismatch | s21_mismatch_ss_hot_bcs.txt | S21 over 20 mismatch samples at ss_hot_bcs on the extracted leaves (commit e01ad1e, before the package ground): 12.45 to 13.84 dB, sigma 0.35 dB, against at least 11 dB |
 | wakeup-calibration | wakeup_calibration.txt | the current error of M1, M3 and M5 worth 0.5 dB of gain at the seven corners, from I_REF stepped by 10 percent on the AC bench with the code held (commit ca34e47): 5.96, 5.49 and 6.01 percent at the tightest corners, the bounds of the enable bench |
-| rf-wakeup | rf_wakeup.txt | RF_WAKEUP_TABLE |
+| rf-wakeup | rf_wakeup.txt | one 2.44 GHz tone at -30 dBm, en rising at 0.1 us, falling at 2.1 us and rising again at 2.4 us, at tt with 2 ps steps (commit d6fd82c, 45 minutes on one core): the gain is within 0.5 dB of its final 15.01 dB 0.54 us after the first rise and 0.41 us after the second, and -49 dB with en low; the datasheet's wake-up plot comes from it. A first run on commit b8ce8a8 stopped at the decks' 25-minute limit |
 | device-voltages | device_voltages.txt | the largest voltage between any two terminals of every MOS device over lg high and en low, at ff_cold, ff_cold_wcs, ss_hot and ss_cold (commit c61a9ce): 1.50 V at most (M4's gate to the substrate at ff_cold), under the kit's 1.6 V for sg13_lv devices |
 | twotone-step | twotone_step.txt | the two-tone at tt, ss_cold and ff_hot_wcs with the benches' 4 ps step, and the same decks rerun at 2 ps: IIP3 moved by at most 0.005 dB and the gain by 0.006 dB (commit 64f4ada) |
 | ci-budget | ci_budget.txt | core-minutes of each bench of run E4: 97.5 in all, 45.3 of them two-tones (47 runs with the mismatch samples) and 31.0 the model bench, whose longest run, 291 s, is the longest of the sign-off |
@@ -166,7 +166,7 @@ The enable bench (`benches/rfbench.py enable`) runs one bias-only transient whos
 | wake-up from en rising, later of two | at most 2 us | 1.08 us | ff_hot_wcs | 0.62 us |
 | wake-up after 300 ns off | | 0.63 us | ff_cold_wcs | 0.51 us |
 
-The off current at the hot corners is subthreshold leakage of M5, M1 and M3, whose gates rest near 0.1 V once the mirrors stop (`doc/notes/enable-off-leakage.md`). RF_WAKEUP_SENTENCE
+The off current at the hot corners is subthreshold leakage of M5, M1 and M3, whose gates rest near 0.1 V once the mirrors stop (`doc/notes/enable-off-leakage.md`). The RF wake-up at tt, one 2.44 GHz tone at -30 dBm through the same two toggles with 2 ps steps, brings the gain within 0.5 dB of its final 15.01 dB 0.54 us after en rises and 0.41 us after 300 ns off, and with en low the tone comes through at -49 dB (`make rf-wakeup`, commit d6fd82c, 45 minutes on one core).
 
 ### Low gain
 

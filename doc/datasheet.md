@@ -127,7 +127,7 @@ Each figure below is from run E4 at the code that the trim search picks in the n
 
 In low gain S21 and NF fall outside the specification's rows, which hold in the normal mode only. |delta| in low gain is at most 0.985 (ff_cold). The model's IIP3 in low gain reads 0.29 to 1.28 dB above the two-tone, more than in the normal mode, because stage 1's block is taken from the same two-tone while stage 2 and the buffer keep their normal-mode blocks. Stage 1's own IIP3 in low gain is +0.38 dBm (ss_hot_bcs) to +5.67 dBm (ff_cold_wcs), referred to the source, and bounds what low gain can reach. The supply current with en low at the hot corners is leakage of M5, M1 and M3.
 
-The switch costs the normal mode's S21 at most 0.16 dB against run E3 at any corner, and 0.015 dB at ss_hot_bcs, where S21 is lowest. The wake-up needs no new trim search, because the trim pins keep their code while en is low, and after 300 ns off it is 0.44 to 0.63 us. It is timed on M1's, M3's and M5's currents against the current error worth 0.5 dB of gain (5.96, 5.49 and 6.01 percent, from `make wakeup-calibration`, commit ca34e47). RF_WAKEUP_DATASHEET
+The switch costs the normal mode's S21 at most 0.16 dB against run E3 at any corner, and 0.015 dB at ss_hot_bcs, where S21 is lowest. The wake-up needs no new trim search, because the trim pins keep their code while en is low, and after 300 ns off it is 0.44 to 0.63 us. It is timed on M1's, M3's and M5's currents against the current error worth 0.5 dB of gain (5.96, 5.49 and 6.01 percent, from `make wakeup-calibration`, commit ca34e47). The RF wake-up at tt, a 2.44 GHz tone at -30 dBm with 2 ps steps, agrees: the gain is within 0.5 dB of its final 15.01 dB 0.54 us after en rises and 0.41 us after 300 ns off, and with en low the tone comes through at -49 dB (`make rf-wakeup`, commit d6fd82c, plotted below).
 
 ![wake-up](datasheet/wakeup.png)
 
