@@ -7,7 +7,7 @@ louver-front is a 2.44 GHz low-noise amplifier for an IHP SG13G2 receiver, built
 | IIP3 per tone, after trim | -7.48 dBm | -8.16 dBm (ss_cold) | at least -10 dBm |
 | S21, 2.40 to 2.48 GHz | 15.04 dB | 12.54 dB (ss_hot_bcs) | at least 11 dB |
 | noise figure, 2.40 to 2.48 GHz | 2.40 dB | 3.16 dB (ss_hot) | at most 4.5 dB |
-| input 1 dB compression | -17.31 dBm | -18.00 dBm (ss_cold) | no limit |
+| input 1 dB compression | -17.21 dBm | -17.88 dBm (ss_cold) | no limit |
 | supply power, both pins | 35.13 mW | | at most 36 mW at tt |
 | supply current with en low | 0.34 uA | 15.3 uA (ff_hot_wcs) | at most 2 uA at tt (own) |
 | wake-up from en rising | 0.62 us | 1.08 us (ff_hot_wcs) | at most 2 us (own) |
@@ -90,17 +90,17 @@ Run E4 is `signoff run signoff/lna.toml` on commit d6fd82c, with the six drawn l
 
 ## Compression
 
-The input 1 dB compression point of a single 2.44 GHz tone, on the die trimmed at each corner (`make p1db`, commit 580f7f1, doc/runs/p1db.txt):
+The input 1 dB compression point of a single 2.44 GHz tone, on the die trimmed at each corner, in the normal mode (`make p1db`, commit 7d451e0, doc/runs/p1db.txt):
 
-| corner | code | small-signal gain | P1dB | IIP3 (E3) | IIP3 - P1dB |
+| corner | code | small-signal gain | P1dB | IIP3 (E4) | IIP3 - P1dB |
 |---|---|---|---|---|---|
-| tt | 4 | 15.16 dB | -17.31 dBm | -7.57 dBm | 9.74 dB |
-| ss_hot | 3 | 13.97 dB | -17.57 dBm | -7.93 dBm | 9.64 dB |
-| ss_cold | 3 | 14.66 dB | -18.00 dBm | -8.28 dBm | 9.72 dB |
-| ss_hot_bcs | 7 | 12.61 dB | -16.54 dBm | -6.89 dBm | 9.65 dB |
-| ff_cold | 6 | 16.32 dB | -17.23 dBm | -7.19 dBm | 10.04 dB |
-| ff_hot_wcs | 2 | 14.31 dB | -17.79 dBm | -8.01 dBm | 9.78 dB |
-| ff_cold_wcs | 2 | 16.70 dB | -17.91 dBm | -8.14 dBm | 9.77 dB |
+| tt | 4 | 15.05 dB | -17.21 dBm | -7.48 dBm | 9.73 dB |
+| ss_hot | 3 | 13.81 dB | -17.43 dBm | -7.79 dBm | 9.63 dB |
+| ss_cold | 3 | 14.52 dB | -17.88 dBm | -8.16 dBm | 9.72 dB |
+| ss_hot_bcs | 7 | 12.58 dB | -16.52 dBm | -6.88 dBm | 9.64 dB |
+| ff_cold | 6 | 16.26 dB | -17.17 dBm | -7.14 dBm | 10.03 dB |
+| ff_hot_wcs | 2 | 14.13 dB | -17.64 dBm | -7.86 dBm | 9.78 dB |
+| ff_cold_wcs | 2 | 16.54 dB | -17.76 dBm | -7.98 dBm | 9.78 dB |
 
 P1dB sits 9.6 to 10.0 dB below IIP3, close to the 9.64 dB of a pure third-order curve. It was not run over mismatch samples.
 
