@@ -342,7 +342,8 @@ commit d6fd82c, with the enable and low-gain circuits drawn into the leaves and 
        to 4 ps steps, which moved IIP3 by at most 0.005 dB at tt, ss_cold and ff_hot_wcs
        (``make twotone-step``, commit 64f4ada), and the trim search reads its operating point off its I_REF sweep.
      - Run E4 took 97.5 core-minutes of benches against 111 in the CI run of commit 960d085, and
-       15.2 minutes on 8 cores (``make ci-budget``, ``doc/runs/ci_budget.txt``). CI_TIME_SENTENCE
+       15.2 minutes on 8 cores (``make ci-budget``, ``doc/runs/ci_budget.txt``). CI (``.ci/run`` in a clean clone of commit
+       903b9b4, empty HOME, 8 cores) exited 0 in 15 min 25 s, under the 20-minute aim.
    * - T-m1
      - The own layout-rule rows of lna_core.toml can never pass, because signoff judges a command
        bench by the netlist it simulates.

@@ -44,7 +44,7 @@ Run E4 is `signoff run signoff/lna.toml` on commit d6fd82c, with the leaves buil
 
 The drawn core alone (`signoff run signoff/lna_core.toml`) passes the kit's DRC, LVS against the leaves' schematics, and extraction, with both mode pins on its edge. Its start-up row holds at its three corners with the core's coils, bond wire and ground bonds, and both planted faults are caught: a via left out of stage 2 fails LVS, and the start-up pull-up drawn at L = 1 um in the schematic and the layout alike leaves the core unbiased. The drawn buffer and its decoupling (`signoff run signoff/lna_buffer.toml`) pass DRC, LVS and extraction too. The project's own row on the buffer alone, its voltage gain from o2 (driven through 58 ohm) into 50 ohm at 2.44 GHz, is at least -6 dB, and both planted buffer faults are caught (the sink's drain vias left out fail LVS, the sink at L = 0.13 um fails the gain row). The figures of both configurations are in the CI run below.
 
-CI_RUN_PARAGRAPH
+CI (`.ci/run`) was run in a clean clone of commit 903b9b4 with an empty HOME, on 8 cores, with a copy of the shared lock beside it: it exited 0 in 15 min 25 s (925 s). `make test` passed 253 tests, and the three configurations gave SIGNOFF PASS. `signoff/lna.toml` gave exactly the figures of run E4, with the stretch row iip3_typical printed missed at -7.48 dBm and both planted faults caught, in 680 s of benches (87.4 core-minutes) and 167 s of faults. `signoff/lna_core.toml` gave core start-up currents of 7.76 mA at tt, 7.42 mA at ss_cold and 6.11 mA at ff_hot, and `signoff/lna_buffer.toml` buffer gains of -5.50, -5.31 and -5.79 dB at the same corners, each with both planted faults caught. The drawn cells' configurations run beside the amplifier's. The commit after 903b9b4 changes only this README and the design review, to name this run.
 
 Runs outside CI, each recorded in `doc/runs/` with its command and commit:
 
