@@ -21,6 +21,7 @@ EDGE = 1e-9
 CHUNK = 40
 HIERARCHY = ("spice/coil.spice", "spice/lna_core.spice", "spice/lna_top.spice", "spice/package.spice")
 TOP_LINE = re.compile(r"^xpkg .* package$", re.MULTILINE)
+LOWGAIN_LINE = "Vlg pinlg 0 {vsup*lowgain}\n"
 
 
 def pulse(name, node, first, second, starts_high):
@@ -31,8 +32,8 @@ def pulse(name, node, first, second, starts_high):
 
 
 def with_mode_steps(deck):
-    sources = {"Ven pinen 0 {vsup*enable}\n": pulse("Ven", "pinen", EN_LOW, EN_HIGH, True),
-               "Vlg pinlg 0 {vsup*lowgain}\n": pulse("Vlg", "pinlg", LG_HIGH, LG_LOW, False)}
+    sources = {rfbench.ENABLE_LINE: pulse("Ven", "pinen", EN_LOW, EN_HIGH, True),
+               LOWGAIN_LINE: pulse("Vlg", "pinlg", LG_HIGH, LG_LOW, False)}
     for line, replacement in sources.items():
         if deck.count(line) != 1:
             raise MeasurementError(f"bench circuit has no single line {line.strip()!r}")

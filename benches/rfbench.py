@@ -199,10 +199,13 @@ def noise(where, choice):
     print(f"nf_db = {worst_noise_figure(frequency, inoise):.4f}")
 
 
+def tran_line(stop, step=TRAN_STEP):
+    return f"tran {step} {stop} 0 {step}\n"
+
+
 def transient_control(where, tones, stop, record="tran.txt", step=TRAN_STEP):
     sources = "".join(f"alterparam {name}={value}\n" for name, value in tones.items())
-    return (at_corner(where, sources)
-            + f"tran {step} {stop} 0 {step}\nwrdata {record} v(rfout)\n")
+    return at_corner(where, sources) + tran_line(stop, step) + f"wrdata {record} v(rfout)\n"
 
 
 def two_tones(power):
@@ -471,7 +474,7 @@ def model_transient_control(where, power, drives):
     for block, values in cases.items():
         sources = "".join(f"alterparam {name}={value:.6g}\n" for name, value in values.items())
         lines.append(at_corner(where, block_input("amplifier") + sources)
-                     + f"tran {TRAN_STEP} {TWO_TONE_STOP} 0 {TRAN_STEP}\nwrdata tran_{block}.txt {BLOCK_NODES[block]}\n")
+                     + tran_line(TWO_TONE_STOP) + f"wrdata tran_{block}.txt {BLOCK_NODES[block]}\n")
     return "".join(lines)
 
 
@@ -483,7 +486,7 @@ LOWGAIN_TONE_STEP_DB = 10.0
 def lowgain_transient_control(where, power):
     sources = "".join(f"alterparam {name}={value:.6g}\n" for name, value in two_tones(power).items())
     return (at_corner(where, LOWGAIN + block_input("amplifier") + sources)
-            + f"tran 2p {TWO_TONE_STOP} 0 2p\nwrdata tran_lowgain.txt {BLOCK_NODES['amplifier']}\n")
+            + tran_line(TWO_TONE_STOP) + f"wrdata tran_lowgain.txt {BLOCK_NODES['amplifier']}\n")
 
 
 def lowgain_model(where, choice, code, sides):
@@ -648,7 +651,7 @@ def enable_bench(where, choice):
     schedule = wakeup.BIAS
     probes = " ".join(WAKEUP_PROBES[name] for name in wakeup.PROBES)
     control = (at_corner(where)
-               + f"tran {wakeup.LARGEST_STEP:g} {schedule.stop:g} 0 {wakeup.LARGEST_STEP:g}\n"
+               + tran_line(f"{schedule.stop:g}", f"{wakeup.LARGEST_STEP:g}")
                + f"wrdata enable.txt i(vsupply) i(vbench) v(iref) {probes}\n")
     log = run_deck(where["dir"], "enable",
                    with_control(enable_circuit(where, choice.code, schedule), control))
@@ -723,10 +726,7 @@ def rf_wakeup(where, choice):
                    timeout=3300)
     check_same_die(where, log, choice)
     time, (output,) = read_wrdata(where["dir"] / "rf_wakeup.txt", 1)
-    ends, amplitude = wakeup.tone_envelope(time, output, 2.44e9)
-    if np.any(amplitude <= 0):
-        raise MeasurementError("the tone vanishes in a window")
-    gain = 20 * np.log10(2 * amplitude / tone_emf(-30))
+    ends, gain = wakeup.gain_envelope_db(time, output, 2.44e9, tone_emf(-30))
     final = float(np.mean(gain[ends > schedule.stop - wakeup.SETTLED_WINDOW]))
     low, high = final - wakeup.GAIN_ERROR_DB, final + wakeup.GAIN_ERROR_DB
     first = wakeup.settling_time(ends, gain, schedule.first_rise, schedule.fall, low, high,
@@ -741,15 +741,11 @@ def rf_wakeup(where, choice):
 
 
 BENCHES = {"sparam": sparam, "noise": noise, "tran": tran, "twotone": twotone, "vod": vod,
-           "loop": loop_bench, "model": model_bench, "p1db": p1db_bench}
-BENCHES["lowgain"] = lowgain_bench
-CORES = {"loop": OPEN_CORE}
-BENCHES["enable"] = enable_bench
-CORES["enable"] = PROBE_CORE
-BENCHES["wakeup_calibration"] = wakeup_calibration
-CORES["wakeup_calibration"] = PROBE_CORE
-BENCHES["rf_wakeup"] = rf_wakeup
-CORES["rf_wakeup"] = PROBE_CORE
+           "loop": loop_bench, "model": model_bench, "p1db": p1db_bench,
+           "lowgain": lowgain_bench, "enable": enable_bench,
+           "wakeup_calibration": wakeup_calibration, "rf_wakeup": rf_wakeup}
+CORES = {"loop": OPEN_CORE, "enable": PROBE_CORE, "wakeup_calibration": PROBE_CORE,
+         "rf_wakeup": PROBE_CORE}
 
 
 def main(argv):

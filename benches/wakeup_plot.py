@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet plot of the RF wake-up: the gain of a 2.44 GHz tone through two en toggles at tt."""
 
-import math
 import pathlib
 import sys
 
@@ -13,22 +12,18 @@ import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from rfbench import tone_emf  # noqa: E402
 from lna import wakeup  # noqa: E402
 from lna.ngspice import read_wrdata  # noqa: E402
 
 POWER_DBM = -30.0
 
 
-def gain_envelope(record):
-    time, (output,) = read_wrdata(record, 1)
-    ends, amplitude = wakeup.tone_envelope(time, output, 2.44e9)
-    emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (POWER_DBM / 10))
-    return ends, 20 * np.log10(np.maximum(2 * amplitude, 1e-12) / emf)
-
-
 def main(run_dir, path, caption):
-    ends, gain = gain_envelope(run_dir / "rf_wakeup.txt")
+    time, (output,) = read_wrdata(run_dir / "rf_wakeup.txt", 1)
+    ends, gain = wakeup.gain_envelope_db(time, output, 2.44e9, tone_emf(POWER_DBM))
     schedule = wakeup.RF
     final = float(np.mean(gain[ends > schedule.stop - wakeup.SETTLED_WINDOW]))
 

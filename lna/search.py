@@ -112,10 +112,15 @@ Vload load 0 dc 0 ac {{acout}}
 """
 
 
+def at_search_point(code):
+    """One code at 27 C and 1.2 V, as the search runs it."""
+    return (f"alterparam code={code}\nalterparam vsup={SEARCH_VDD}\nreset\n"
+            f"option temp={SEARCH_TEMP}\n")
+
+
 def nominal_point(code, prefix):
     """Operating point at 27 C and 1.2 V for one code, printed under prefix."""
-    return (f"alterparam code={code}\nalterparam vsup={SEARCH_VDD}\nreset\n"
-            f"option temp={SEARCH_TEMP}\nop\n"
+    return (at_search_point(code) + "op\n"
             f"let {prefix}_va = v({VA_NODE})\nlet {prefix}_im1 = {M1_CURRENT}\n"
             f"print {prefix}_va {prefix}_im1\n")
 
@@ -129,8 +134,7 @@ def search_control():
     lines = [CONTROL_SETUP]
     for code in CODES:
         # the sweep passes through I_REF, so it gives the operating point too
-        lines.append(f"alterparam code={code}\nalterparam vsup={SEARCH_VDD}\nreset\n"
-                     f"option temp={SEARCH_TEMP}\n")
+        lines.append(at_search_point(code))
         lines.append(f"dc Iref {low:.4g} {high:.4g} {SEARCH_STEP:.4g}\n")
         lines.append(f"wrdata sweep_{code}.txt v({VA_NODE}) {M1_CURRENT}\n")
         lines.append("ac lin 1 2.44g 2.44g\n")

@@ -225,6 +225,18 @@ def tone_envelope(time, voltage, frequency, periods=25, points_per_period=32):
     return ends, amplitude
 
 
+def gain_envelope_db(time, voltage, frequency, emf, load_factor=2.0):
+    """Gain of one tone in dB over successive windows, from its amplitude at the output and
+    the source EMF; load_factor 2 refers a matched 50 ohm output to the EMF. A window in
+    which the tone vanishes has no gain in dB and fails."""
+    if not emf > 0:
+        raise MeasurementError("source EMF must be positive")
+    ends, amplitude = tone_envelope(time, voltage, frequency)
+    if np.any(amplitude <= 0):
+        raise MeasurementError("the tone vanishes in a window")
+    return ends, 20 * np.log10(load_factor * amplitude / emf)
+
+
 @dataclass(frozen=True)
 class OffFigures:
     off_current: float

@@ -330,3 +330,20 @@ def test_probe_core_follows_lna_core():
     assert probed == core
     text = (ROOT / "benches/lna_core_probe.spice").read_text()
     assert "\nVstage2 vdd vdd_stage2 dc 0\n.ends lna_core" in text
+
+
+def test_gain_envelope_of_a_tone_of_known_gain():
+    frequency, emf = 2.44e9, 0.02
+    time = np.arange(0, 200e-9, 1e-12)
+    # 10 dB of gain into a matched load: the output carries half of 10^(10/20) times the EMF
+    voltage = 0.5 * emf * 10 ** 0.5 * np.sin(2 * np.pi * frequency * time)
+    ends, gain = wakeup.gain_envelope_db(time, voltage, frequency, emf)
+    assert np.allclose(gain, 10.0, atol=0.01)
+    assert ends[-1] <= time[-1] + 1e-12
+
+
+def test_gain_envelope_of_a_silent_window_fails():
+    time = np.arange(0, 200e-9, 1e-12)
+    voltage = np.where(time < 100e-9, 0.0, 0.01 * np.sin(2 * np.pi * 2.44e9 * time))
+    with pytest.raises(MeasurementError, match="vanishes"):
+        wakeup.gain_envelope_db(time, voltage, 2.44e9, 0.02)
