@@ -340,7 +340,10 @@ commit d6fd82c, with the enable and low-gain circuits drawn into the leaves and 
        calibrated on the AC bench (``make wakeup-calibration``); one RF wake-up at tt with 2 ps
        steps as a record (``make rf-wakeup``). The two-tone and model transients went from 2 ps
        to 4 ps steps, which moved IIP3 by at most 0.005 dB at tt, ss_cold and ff_hot_wcs
-       (``make twotone-step``, commit 64f4ada), and the trim search reads its operating point off its I_REF sweep.
+       (``make twotone-step``, commit 64f4ada). The low-gain two-tone of the model bench moved
+       to 4 ps on commit fca7d0c, which moved low-gain IIP3 by 0.005 dB at tt and 0.006 dB at
+       ss_cold against run E4 (``signoff sim signoff/lna.toml model --corner tt,ss_cold``). The
+       trim search reads its operating point off its I_REF sweep.
      - Run E4 took 97.5 core-minutes of benches against 111 in the CI run of commit 960d085, and
        15.2 minutes on 8 cores (``make ci-budget``, ``doc/runs/ci_budget.txt``). CI (``.ci/run`` in a clean clone of commit
        903b9b4, empty HOME, 8 cores) exited 0 in 15 min 25 s, under the 20-minute aim.

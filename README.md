@@ -64,7 +64,7 @@ Runs outside CI, each recorded in `doc/runs/` with its command and commit:
 | wakeup-calibration | wakeup_calibration.txt | the current error of M1, M3 and M5 worth 0.5 dB of gain at the seven corners, from I_REF stepped by 10 percent on the AC bench with the code held (commit ca34e47): 5.96, 5.49 and 6.01 percent at the tightest corners, the bounds of the enable bench |
 | rf-wakeup | rf_wakeup.txt | one 2.44 GHz tone at -30 dBm, en rising at 0.1 us, falling at 2.1 us and rising again at 2.4 us, at tt with 2 ps steps (commit d6fd82c, 45 minutes on one core): the gain is within 0.5 dB of its final 15.01 dB 0.54 us after the first rise and 0.41 us after the second, and -49 dB with en low; the datasheet's wake-up plot comes from it. A first run on commit b8ce8a8 stopped at the decks' 25-minute limit |
 | device-voltages | device_voltages.txt | the largest voltage between any two terminals of every MOS device over lg high and en low, at ff_cold, ff_cold_wcs, ss_hot and ss_cold (commit c61a9ce): 1.50 V at most (M4's gate to the substrate at ff_cold), under the kit's 1.6 V for sg13_lv devices |
-| twotone-step | twotone_step.txt | the two-tone at tt, ss_cold and ff_hot_wcs with the benches' 4 ps step, and the same decks rerun at 2 ps: IIP3 moved by at most 0.005 dB and the gain by 0.006 dB (commit 64f4ada) |
+| twotone-step | twotone_step.txt | the two-tone at tt, ss_cold and ff_hot_wcs with the benches' 4 ps step, and the same decks rerun at 2 ps: IIP3 moved by at most 0.005 dB and the gain by 0.006 dB (commit 64f4ada); the model bench's low-gain two-tone, moved to 4 ps on commit fca7d0c, gave low-gain IIP3 0.005 dB (tt) and 0.006 dB (ss_cold) above run E4's 2 ps (`signoff sim signoff/lna.toml model --corner tt,ss_cold`) |
 | ci-budget | ci_budget.txt | core-minutes of each bench of run E4: 97.5 in all, 45.3 of them two-tones (47 runs with the mismatch samples) and 31.0 the model bench, whose longest run, 291 s, is the longest of the sign-off |
 | follower-room | follower_room.txt | IM3 against input power at ss_cold on the extracted leaves (commit 16c493f, before the package ground): IM3 rises from -75.97 to -57.77 dBm as the input rises 6 dB (3.03 dB/dB), so IIP3 holds at -8.49 and -8.65 dBm and the follower is not clipping |
 
