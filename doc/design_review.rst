@@ -346,7 +346,8 @@ commit d6fd82c, with the enable and low-gain circuits drawn into the leaves and 
        trim search reads its operating point off its I_REF sweep.
      - Run E4 took 97.5 core-minutes of benches against 111 in the CI run of commit 960d085, and
        15.2 minutes on 8 cores (``make ci-budget``, ``doc/runs/ci_budget.txt``). CI (``.ci/run`` in a clean clone of commit
-       903b9b4, empty HOME, 8 cores) exited 0 in 15 min 25 s, under the 20-minute aim.
+       5547fee, empty HOME, 8 cores) exited 0 in 13 min 51 s, under the 20-minute aim, with
+       79.1 core-minutes of benches.
    * - T-m1
      - The own layout-rule rows of lna_core.toml can never pass, because signoff judges a command
        bench by the netlist it simulates.

@@ -44,7 +44,7 @@ Run E4 is `signoff run signoff/lna.toml` on commit d6fd82c, with the leaves buil
 
 The drawn core alone (`signoff run signoff/lna_core.toml`) passes the kit's DRC, LVS against the leaves' schematics, and extraction, with both mode pins on its edge. Its start-up row holds at its three corners with the core's coils, bond wire and ground bonds, and both planted faults are caught: a via left out of stage 2 fails LVS, and the start-up pull-up drawn at L = 1 um in the schematic and the layout alike leaves the core unbiased. The drawn buffer and its decoupling (`signoff run signoff/lna_buffer.toml`) pass DRC, LVS and extraction too. The project's own row on the buffer alone, its voltage gain from o2 (driven through 58 ohm) into 50 ohm at 2.44 GHz, is at least -6 dB, and both planted buffer faults are caught (the sink's drain vias left out fail LVS, the sink at L = 0.13 um fails the gain row). The figures of both configurations are in the CI run below.
 
-CI (`.ci/run`) was run in a clean clone of commit 903b9b4 with an empty HOME, on 8 cores, with a copy of the shared lock beside it: it exited 0 in 15 min 25 s (925 s). `make test` passed 253 tests, and the three configurations gave SIGNOFF PASS. `signoff/lna.toml` gave exactly the figures of run E4, with the stretch row iip3_typical printed missed at -7.48 dBm and both planted faults caught, in 680 s of benches (87.4 core-minutes) and 167 s of faults. `signoff/lna_core.toml` gave core start-up currents of 7.76 mA at tt, 7.42 mA at ss_cold and 6.11 mA at ff_hot, and `signoff/lna_buffer.toml` buffer gains of -5.50, -5.31 and -5.79 dB at the same corners, each with both planted faults caught. The drawn cells' configurations run beside the amplifier's. The commit after 903b9b4 changes only this README and the design review, to name this run.
+CI (`.ci/run`) was run in a clean clone of commit 5547fee with an empty HOME, on 8 cores, with a copy of the shared lock beside it: it exited 0 in 13 min 51 s (831 s). `make test` passed 255 tests, and the three configurations gave SIGNOFF PASS. `signoff/lna.toml` took 613 s of benches (79.1 core-minutes) and 145 s of faults. It gave exactly the figures of run E4 but for the low-gain IIP3 rows, because the model bench's low-gain two-tone now steps at 4 ps: lg_iip3 came out 0.004 to 0.007 dB higher (-1.91 dBm worst, at ss_cold) and lg_model_iip3 0.001 to 0.007 dB lower (1.27 dB worst, at ff_cold_wcs). The stretch row iip3_typical printed missed at -7.48 dBm and both planted faults were caught. `signoff/lna_core.toml` gave core start-up currents of 7.76 mA at tt, 7.42 mA at ss_cold and 6.11 mA at ff_hot, and `signoff/lna_buffer.toml` buffer gains of -5.50, -5.31 and -5.79 dB at the same corners, each with both planted faults caught. The drawn cells' configurations run beside the amplifier's. An earlier CI run on commit 903b9b4, before the review mends, passed the same way in 15 min 25 s with exactly the figures of run E4. The commit after 5547fee changes only this README and the design review, to name this run.
 
 Runs outside CI, each recorded in `doc/runs/` with its command and commit:
 
