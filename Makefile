@@ -19,7 +19,7 @@ all: netlists
 CORE_LEAVES := lna_stage1 lna_stage2 lna_bias lna_startup lna_decap
 DRAWN_LEAVES := $(CORE_LEAVES) lna_buffer lna_decap_buffer
 
-netlists: $(CELLS:%=$(NETLIST_DIR)/%.spice) $(NETLIST_DIR)/lna_core.spice
+netlists: $(CELLS:%=$(NETLIST_DIR)/%.spice) $(NETLIST_DIR)/lna_core.spice $(NETLIST_DIR)/lna_die.spice
 
 # layout: every drawn leaf's GDS and the core's, under build/gds
 PYTHON_EXE ?= python3
@@ -67,6 +67,10 @@ leaf:
 
 # the core's schematic netlist for LVS: the leaves and the level above
 $(NETLIST_DIR)/lna_core.spice: $(CORE_LEAVES:%=$(NETLIST_DIR)/%.spice) spice/lna_core.spice
+	cat $^ > $@
+
+# the die's: every drawn leaf, the core and the die
+$(NETLIST_DIR)/lna_die.spice: $(DRAWN_LEAVES:%=$(NETLIST_DIR)/%.spice) spice/lna_core.spice spice/lna_die.spice
 	cat $^ > $@
 
 deps:

@@ -19,7 +19,8 @@ from lna.ngspice import read_wrdata  # noqa: E402
 LG_HIGH, LG_LOW, EN_LOW, EN_HIGH, STOP = 1e-6, 2e-6, 3e-6, 4e-6, 5.5e-6
 EDGE = 1e-9
 CHUNK = 40
-HIERARCHY = ("spice/coil.spice", "spice/lna_core.spice", "spice/lna_top.spice", "spice/package.spice")
+HIERARCHY = ("spice/coil.spice", "spice/lna_core.spice", "spice/lna_die.spice",
+             "spice/lna_top.spice", "spice/package.spice")
 TOP_LINE = re.compile(r"^xpkg .* package$", re.MULTILINE)
 LOWGAIN_LINE = "Vlg pinlg 0 {vsup*lowgain}\n"
 

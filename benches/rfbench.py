@@ -34,7 +34,7 @@ TRAN_STEP = "4p"
 
 # loop opened between ota and pg, injection of 1 V or 1 A
 OPEN_CORE = ROOT / "benches/lna_core_open.spice"
-CORE = f"{search.TOP}.xcore"
+CORE = search.CORE
 INJECTED = 1.0
 
 
@@ -262,7 +262,7 @@ def stage1_input_device(netlist):
             found.append(words[0])
     if len(found) != 1:
         raise MeasurementError(f"{netlist}: expected one M1 in lna_stage1, found {found or 'none'}")
-    return f"@n.{search.TOP}.xcore.xstage1.{found[0].lower()}.nsg13_lv_nmos"
+    return f"@n.{CORE}.xstage1.{found[0].lower()}.nsg13_lv_nmos"
 
 
 def vod(where, choice):
@@ -359,7 +359,7 @@ def loop_bench(where, choice):
 # Block benches of the model. Stage 2 is driven from the tank and the buffer from o2 by two
 # tones of current into the node, so each sees the impedance that feeds it in the amplifier.
 D1 = f"{search.PACKAGE}.d1"
-O2 = f"{search.TOP}.o2"
+O2 = f"{search.DIE}.o2"
 EMF = "tone2"
 BLOCK_DRIVES = f"""
 * Norton drives of the block benches, off unless set

@@ -1,6 +1,7 @@
 LNA start-up from a supply ramp, code 4
 .include spice/coil.spice
 .include spice/lna_core.spice
+.include spice/lna_die.spice
 .include spice/lna_top.spice
 .include spice/package.spice
 .options method=gear reltol=1e-4

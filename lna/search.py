@@ -23,8 +23,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # the package
 PACKAGE = "xpkg"
 TOP = f"{PACKAGE}.xtop"
-VA_NODE = f"{TOP}.xcore.va"
-GATE_NODE = f"{TOP}.xcore.xstage1.gate"
+DIE = f"{TOP}.xdie"
+CORE = f"{DIE}.xcore"
+VA_NODE = f"{CORE}.va"
+GATE_NODE = f"{CORE}.xstage1.gate"
 SOURCE_NODE = f"{PACKAGE}.s1"
 M1_CURRENT = f"i(l.{TOP}.xls.l1)"
 
@@ -76,6 +78,7 @@ def bench_circuit(where, code, core_include=None):
 .include {where['netlist']}
 .include {ROOT}/spice/coil.spice
 .include {core}
+.include {ROOT}/spice/lna_die.spice
 .include {ROOT}/spice/lna_top.spice
 .include {ROOT}/spice/package.spice
 .options method=gear reltol=1e-4

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import rfbench  # noqa: E402
 from lna import MeasurementError  # noqa: E402
 
-PROBE = "@n.xpkg.xtop.xcore.xstage1.{}.nsg13_lv_nmos"
+PROBE = "@n.xpkg.xtop.xdie.xcore.xstage1.{}.nsg13_lv_nmos"
 
 
 def test_m1_found_by_its_nets_in_an_extraction(cases):
