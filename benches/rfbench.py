@@ -740,6 +740,19 @@ def rf_wakeup(where, choice):
     print(f"rf_wakeup_us = {max(first, second) * 1e6:.4f}")
 
 
+def die_stability(where):
+    """K and |delta| of the drawn die at every code, no trim search."""
+    deck = (search.bench_circuit(where, 4, drawn_die=True) + ".control\n" + search.CONTROL_SETUP
+            + sparam_control(where) + ".endc\n.end\n")
+    run_deck(where["dir"], "die_stability", deck)
+    networks = [network(where["dir"], "", code) for code in range(8)]
+    stability = worst_stability(networks)
+    print(f"die_k_min = {stability.k_min:.5f}")
+    print(f"die_delta_max = {stability.delta_max:.5f}")
+    print(f"die_k_min_code = {stability.k_index}")
+    print(f"die_delta_max_code = {stability.delta_index}")
+
+
 BENCHES = {"sparam": sparam, "noise": noise, "tran": tran, "twotone": twotone, "vod": vod,
            "loop": loop_bench, "model": model_bench, "p1db": p1db_bench,
            "lowgain": lowgain_bench, "enable": enable_bench,
@@ -748,11 +761,17 @@ CORES = {"loop": OPEN_CORE, "enable": PROBE_CORE, "wakeup_calibration": PROBE_CO
          "rf_wakeup": PROBE_CORE}
 
 
+UNTRIMMED = {"die_stability": die_stability}
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: rfbench.py {'|'.join(BENCHES)}", file=sys.stderr)
+    if len(argv) != 2 or (argv[1] not in BENCHES and argv[1] not in UNTRIMMED):
+        print(f"usage: rfbench.py {'|'.join([*BENCHES, *UNTRIMMED])}", file=sys.stderr)
         return 2
     where = corner()
+    if argv[1] in UNTRIMMED:
+        UNTRIMMED[argv[1]](where)
+        return 0
     choice = search.trim_search(where, run_deck, core_include=CORES.get(argv[1]))
     search.report(choice)
     BENCHES[argv[1]](where, choice)

@@ -69,17 +69,16 @@ def source_line(temp):
     return f"Rsource tone2 rfin 50 dtemp={16.85 - float(temp):.4f}\n"
 
 
-def bench_circuit(where, code, core_include=None):
+def bench_circuit(where, code, core_include=None, drawn_die=False):
     """lna_top in its package, between a 50 ohm source and a 50 ohm load, with its reference
-    current and trim pins."""
+    current and trim pins. With drawn_die, lna_die comes whole from the signoff netlist."""
     core = core_include or ROOT / "spice/lna_core.spice"
+    levels = "" if drawn_die else f".include {core}\n.include {ROOT}/spice/lna_die.spice\n"
     return f"""* lna_top in its package and 50 ohm bench
 .include {where['header']}
 .include {where['netlist']}
 .include {ROOT}/spice/coil.spice
-.include {core}
-.include {ROOT}/spice/lna_die.spice
-.include {ROOT}/spice/lna_top.spice
+{levels}.include {ROOT}/spice/lna_top.spice
 .include {ROOT}/spice/package.spice
 .options method=gear reltol=1e-4
 .param code={code} vsup={where['vdd']} iref={IREF}
