@@ -208,3 +208,37 @@ def test_benches_on_different_codes_fail(cases, tmp_path):
     bench_runs(cases, tmp_path / "runs", lowgain_code=3)
     with pytest.raises(MeasurementError, match="different codes"):
         writer.write_corner(tmp_path / "runs", tmp_path / "out", CORNER, "1234abc")
+
+
+def all_files(cases, folder, odd_commit=None):
+    network = case_network(cases)
+    for name, corner in touchstone.read_corners().items():
+        for mode in touchstone.MODES:
+            commit = odd_commit if (odd_commit and name == "ss_cold") else "1234abc"
+            touchstone.write(network, folder / touchstone.file_name(name, mode),
+                             touchstone.comment_lines(corner, 4, mode, commit))
+
+
+def test_modes_plot(cases, tmp_path):
+    modes_plot = load("modes_plot")
+    all_files(cases, tmp_path)
+    networks, commit = modes_plot.read_all(tmp_path)
+    assert commit == "1234abc"
+    assert len(networks) == 14
+    path = modes_plot.plot(networks, commit, tmp_path / "plot.png")
+    assert 0 < path.stat().st_size < 100_000
+
+
+def test_modes_plot_needs_every_file(cases, tmp_path):
+    modes_plot = load("modes_plot")
+    all_files(cases, tmp_path)
+    (tmp_path / "lna_top_ff_cold_low.s2p").unlink()
+    with pytest.raises(MeasurementError, match="no such file"):
+        modes_plot.read_all(tmp_path)
+
+
+def test_modes_plot_refuses_mixed_commits(cases, tmp_path):
+    modes_plot = load("modes_plot")
+    all_files(cases, tmp_path, odd_commit="9999fff")
+    with pytest.raises(MeasurementError, match="several commits"):
+        modes_plot.read_all(tmp_path)
