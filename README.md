@@ -59,6 +59,7 @@ Runs outside CI, each recorded in `doc/runs/` with its command and commit:
 | gain-split | gain_split.txt | the split of gain between stage 1 and stage 2 on the model, and transistor runs at its optimum and 2.5 dB either side (commit ffdeffd, see the Model section) |
 | model-fault | model_fault.txt | the model and the two-tone with and without the planted buffer fault (commit ffdeffd, the fault then in the schematic alone) |
 | datasheet-plots | datasheet_plots.txt | the datasheet's S-parameter and noise plots and S22 at tt on the six extracted leaves (commit d6b3c41): S21 15.14 dB, S11 -15.58 dB, NF 2.38 dB worst in the band, S22 -2.15 dB at 2.44 GHz; the IIP3 plot still comes from model-codes on commit 7505fd4 |
+| touchstone | touchstone.txt | Touchstone files of lna_top, 0.1 to 20 GHz, in both modes at the seven corners, each at its trimmed code, from the sparam and lowgain benches' own AC runs on the six extracted leaves in the package (commit 1dc7850, 254 s with two runs at once): S21 at 2.44 GHz read back from the files is 12.56 dB (ss_hot_bcs) to 16.52 dB (ff_cold_wcs) in normal gain and 2.96 to 6.04 dB in low gain, 15.03 and 4.71 dB at tt; the files are built in build/touchstone and not kept, and the datasheet's plot of both modes comes from them |
 | finger-split | finger_split_twotone.txt | twotone run time on schematic, finger-split and merged netlists (commit b0d8fcb) |
 | s21-mismatch | s21_mismatch_ss_hot_bcs.txt | S21 over 20 mismatch samples at ss_hot_bcs on the extracted leaves (commit e01ad1e, before the package ground): 12.45 to 13.84 dB, sigma 0.35 dB, against at least 11 dB |
 | wakeup-calibration | wakeup_calibration.txt | the current error of M1, M3 and M5 worth 0.5 dB of gain at the seven corners, from I_REF stepped by 10 percent on the AC bench with the code held (commit ca34e47): 5.96, 5.49 and 6.01 percent at the tightest corners, the bounds of the enable bench |
@@ -208,8 +209,8 @@ The gain split was checked on the model (`make gain-split`). Moving gain between
 | xschem/ | leaf schematics, drawn by hand |
 | layout/ | Magic scripts of the six leaves and the core, the EXTBlock fix, the finger merge, the own layout rules, the layout pictures and the leaves' extraction configuration |
 | spice/ | lna_core, lna_top, coil, package |
-| benches/ | ngspice decks (power, startup, the core's start-up, the buffer's gain), the command benches (sparam, noise, tran, twotone, vod, loop, model, lowgain, enable, and p1db, device voltages, the wake-up calibration and the RF wake-up in records.toml), the loop bench's open core and the enable bench's probe core, the scripts and patches of the recorded runs (package and ground cases, coil re-tune, gain split, model records, datasheet plots, netlist comparison) |
-| lna/ | measurement code: readers, two-tone IIP3 of the amplifier and of a block, 1 dB compression, Taylor coefficients, trim choice and search, S-parameters, noise figure, loop gain by double injection, the ground tolerance, wake-up timing and its current bounds, device voltages against the kit's rating, and the cascade model |
+| benches/ | ngspice decks (power, startup, the core's start-up, the buffer's gain), the command benches (sparam, noise, tran, twotone, vod, loop, model, lowgain, enable, and p1db, device voltages, the wake-up calibration and the RF wake-up in records.toml), the loop bench's open core and the enable bench's probe core, the scripts and patches of the recorded runs (package and ground cases, coil re-tune, gain split, model records, datasheet plots, Touchstone files and their plot, netlist comparison) |
+| lna/ | measurement code: readers, two-tone IIP3 of the amplifier and of a block, 1 dB compression, Taylor coefficients, trim choice and search, S-parameters, noise figure, loop gain by double injection, the ground tolerance, wake-up timing and its current bounds, device voltages against the kit's rating, Touchstone files with their comment lines, and the cascade model |
 | tests/ | pytest tests, the inputs they read (tests/cases) and the planted faults (tests/faults) |
 | signoff/ | the configurations (the amplifier, the drawn core, the drawn buffer), the locked limits (those three and the die's) and the pending list |
 | doc/ | datasheet and its plots, design review table, design notes and recorded runs |

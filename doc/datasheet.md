@@ -133,6 +133,24 @@ The switch costs the normal mode's S21 at most 0.16 dB against run E3 at any cor
 
 Switching a mode moves DC levels through the coupling capacitors. Over lg high for 1 us and then en low for 1 us, the largest voltage between any two terminals of any MOS device is 1.50 V (M4's gate to the substrate at ff_cold, as C_C3 lifts the gate when en falls), under the kit's safe-operating bound of 1.6 V for sg13_lv devices (`make device-voltages`, commit c61a9ce, at ff_cold, ff_cold_wcs, ss_hot and ss_cold).
 
+## S-parameter files
+
+`make touchstone` writes one Touchstone file for each corner and mode, `build/touchstone/lna_top_<corner>_<mode>.s2p`, with mode high (normal gain) or low (low gain). Each file holds the bench's own AC sweep from 0.1 to 20 GHz at 100 points a decade, in real and imaginary parts referred to 50 ohm at both ports, at the code that the trim search picked at that corner, on the six extracted leaves in the package. The normal mode comes from the sparam bench and the low-gain mode from the lowgain bench, so the files carry exactly the networks that the S11, K and |delta| rows judge. The comment lines at the top give the corner (process, supply, temperature and the resistor and capacitor sections), the code, the mode, the reference impedance, the commit and the command. The files are built and not kept in the repository.
+
+| corner | code | S21 at 2.44 GHz, normal gain | S21 at 2.44 GHz, low gain |
+|---|---|---|---|
+| tt | 4 | 15.03 dB | 4.71 dB |
+| ss_hot | 3 | 13.79 dB | 3.49 dB |
+| ss_cold | 3 | 14.51 dB | 4.76 dB |
+| ss_hot_bcs | 7 | 12.56 dB | 2.96 dB |
+| ff_cold | 6 | 16.24 dB | 6.04 dB |
+| ff_hot_wcs | 2 | 14.11 dB | 3.04 dB |
+| ff_cold_wcs | 2 | 16.52 dB | 5.78 dB |
+
+These figures are read back from the files of `make touchstone` on commit 1dc7850. 2.44 GHz falls between two points of the sweep (2.399 and 2.455 GHz), and S21 there is interpolated linearly in its real and imaginary parts, which reads 0.01 to 0.03 dB below the benches' own 2.40 to 2.48 GHz sweep at 2.44 GHz. S21 and S11 of both modes are plotted below.
+
+![S-parameters in both modes](datasheet/sparameters_modes.png)
+
 ## Power-down
 
 With no current into iref the start-up cell holds the loop's PMOS off, and the amplifier stays off after a supply ramp, as it does with en low. The startup bench of run E4 ramps the supply a second time with iref at 0 A and reads the currents 20 us later.
@@ -192,6 +210,8 @@ S-parameters and noise figure at tt, code 4, on the six extracted leaves (`make 
 Two-tone IIP3 at every code of the die trimmed at each corner, with the model dashed, on the extracted leaves of commit 7505fd4, before the package ground (`make model-codes`):
 
 ![IIP3 against code](datasheet/iip3_codes.png)
+
+S21 and S11 in both modes at every corner, from the Touchstone files, are plotted in the section S-parameter files above.
 
 The drawn core and the drawn buffer (`make layout-png`):
 
