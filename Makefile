@@ -11,7 +11,8 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all deps netlists layout layout-png extracted leaf test signoff typical crossings clean
+
+.PHONY: all deps netlists layout lef layout-png extracted leaf test signoff typical crossings clean
 
 all: netlists
 
@@ -27,9 +28,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 GDS_DIR := build/gds
 LAYOUT_SOURCES := $(wildcard layout/*.tcl) layout/extblock.py
 
-layout: $(GDS_DIR)/lna_core.gds
+layout: $(GDS_DIR)/lna_die.gds
 
-$(GDS_DIR)/lna_core.gds: $(LAYOUT_SOURCES)
+$(GDS_DIR)/lna_core.gds: $(filter-out layout/lna_die.tcl,$(LAYOUT_SOURCES))
 	@mkdir -p $(GDS_DIR)
 	rm -f $(GDS_DIR)/*.gds
 	cd $(GDS_DIR) && LAYOUT_DIR=$(CURDIR)/layout LAYOUT_STEP=leaves $(MAGIC) $(CURDIR)/layout/lna_core.tcl \
@@ -40,6 +41,25 @@ $(GDS_DIR)/lna_core.gds: $(LAYOUT_SOURCES)
 	@if grep -q "Error" $(GDS_DIR)/magic-leaves.log $(GDS_DIR)/magic-core.log; then \
 	    grep -h -A3 "Error" $(GDS_DIR)/magic-*.log; exit 1; fi
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# the die: the core, the buffer and its decoupling read back from their GDS, with straps and
+# edge pins (a third Magic run)
+$(GDS_DIR)/lna_die.gds: $(GDS_DIR)/lna_core.gds layout/lna_die.tcl layout/common.tcl layout/extblock.py
+	cd $(GDS_DIR) && LAYOUT_DIR=$(CURDIR)/layout LAYOUT_STEP=die $(MAGIC) $(CURDIR)/layout/lna_die.tcl \
+	    > magic-die.log 2>&1 || { tail -20 magic-die.log; exit 1; }
+	@if grep -q "Error" $(GDS_DIR)/magic-die.log; then grep -h -A3 "Error" $(GDS_DIR)/magic-die.log; exit 1; fi
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# the die's LEF abstract, written by Magic from the die's GDS
+LEF_DIR := build/lef
+
+lef: $(LEF_DIR)/lna_die.lef
+
+$(LEF_DIR)/lna_die.lef: $(GDS_DIR)/lna_die.gds layout/lna_die.tcl
+	@mkdir -p $(LEF_DIR)
+	cd $(GDS_DIR) && LAYOUT_DIR=$(CURDIR)/layout LAYOUT_STEP=lef LEF_FILE=$(CURDIR)/$@ \
+	    $(MAGIC) $(CURDIR)/layout/lna_die.tcl > magic-lef.log 2>&1 || { tail -20 magic-lef.log; exit 1; }
+	@test -s $@ || { tail -20 $(GDS_DIR)/magic-lef.log; exit 1; }
 
 # pictures of the core and the buffer for the README, generated from the GDS by layout/plot_layout.py
 layout-png: layout

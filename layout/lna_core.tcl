@@ -1,6 +1,7 @@
 # lna_core: the four leaves and the decoupling, each drawn as its own cell, then placed
 # in the core. Run from the folder that receives the GDS; LAYOUT_DIR names this folder.
 # LAYOUT_STEP is "leaves" (draw every leaf and the buffer, or those in LAYOUT_CELLS) or "core".
+# The die (lna_die.tcl) is a third step.
 
 units microns
 set layout_dir $env(LAYOUT_DIR)
@@ -40,6 +41,11 @@ if {$env(LAYOUT_STEP) eq "leaves"} {
     load lna_core -force
     draw_lna_core
     gds write lna_core.gds
+
+    # pins.tcl again, now with the core's own pins for the die's straps
+    set handle [open pins.tcl w]
+    puts $handle [list set pins $pins]
+    close $handle
 }
 
 quit -noprompt
