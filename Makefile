@@ -61,10 +61,11 @@ $(LEF_DIR)/lna_die.lef: $(GDS_DIR)/lna_die.gds layout/lna_die.tcl
 	    $(MAGIC) $(CURDIR)/layout/lna_die.tcl > magic-lef.log 2>&1 || { tail -20 magic-lef.log; exit 1; }
 	@test -s $@ || { tail -20 $(GDS_DIR)/magic-lef.log; exit 1; }
 
-# pictures of the core and the buffer for the README, generated from the GDS by layout/plot_layout.py
+# pictures of the core, the buffer and the die for the README, generated from the GDS by layout/plot_layout.py
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py $(GDS_DIR)/lna_core.gds lna_core doc/lna_core_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py $(GDS_DIR)/lna_buffer.gds lna_buffer doc/lna_buffer_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py $(GDS_DIR)/lna_die.gds lna_die doc/lna_die_layout.png
 
 # Magic's extraction of each drawn leaf (signoff extract), fingers merged into one device
 # each, which is the netlist the benches simulate

@@ -136,7 +136,7 @@ proc draw_lna_die {} {
     # rfout from the buffer's out pin to the right edge on Metal5
     lassign [die::at lna_buffer out] ox1 oy1 ox2 oy2
     set middle [expr {($oy1 + $oy2) / 2.0}]
-    die::edge_pin rfout metal5 right $ox1 [expr {$middle - 5.0}] $rx2 [expr {$middle + 5.0}]
+    die::edge_pin rfout metal5 right $ox1 [expr {$middle - 2.5}] $rx2 [expr {$middle + 2.5}]
 
     # lg from the core's right edge up the gap to the top edge on Metal4
     lassign $die::lg lg1 lg2
@@ -151,10 +151,12 @@ proc draw_lna_die {} {
     draw::via 6 7 [expr {$x1 + 0.5}] [expr {$y1 - 14.0}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
     die::edge_pin d1 metal7 bottom $x1 $bottom $x2 $y2
 
-    # g1 and s1 across the start-up to the left edge
+    # g1 and s1 across the start-up to the left edge, 8 um wide to keep their capacitance to
+    # the start-up's tracks low
     foreach pin {g1 s1} {
         lassign [draw::pin_at lna_core $pin] layer x1 y1 x2 y2
-        die::edge_pin $pin $layer left $die::left $y1 $x2 $y2
+        set middle [expr {($y1 + $y2) / 2.0}]
+        die::edge_pin $pin $layer left $die::left [expr {$middle - 4.0}] $x2 [expr {$middle + 4.0}]
     }
 
     # the core's own pins on the lower edge
