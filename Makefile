@@ -22,13 +22,14 @@ DRAWN_LEAVES := $(CORE_LEAVES) lna_buffer lna_decap_buffer
 
 netlists: $(CELLS:%=$(NETLIST_DIR)/%.spice) $(NETLIST_DIR)/lna_core.spice $(NETLIST_DIR)/lna_die.spice
 
-# layout: every drawn leaf's GDS and the core's, under build/gds
+# layout: every drawn leaf's GDS, the core's and the die's under build/gds, and the die's LEF
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS_DIR := build/gds
+LEF_DIR := build/lef
 LAYOUT_SOURCES := $(wildcard layout/*.tcl) layout/extblock.py
 
-layout: $(GDS_DIR)/lna_die.gds
+layout: $(GDS_DIR)/lna_die.gds $(LEF_DIR)/lna_die.lef
 
 $(GDS_DIR)/lna_core.gds: $(filter-out layout/lna_die.tcl,$(LAYOUT_SOURCES))
 	@mkdir -p $(GDS_DIR)
@@ -51,8 +52,6 @@ $(GDS_DIR)/lna_die.gds: $(GDS_DIR)/lna_core.gds layout/lna_die.tcl layout/common
 	$(PYTHON_EXE) layout/extblock.py $@
 
 # the die's LEF abstract, written by Magic from the die's GDS
-LEF_DIR := build/lef
-
 lef: $(LEF_DIR)/lna_die.lef
 
 $(LEF_DIR)/lna_die.lef: $(GDS_DIR)/lna_die.gds layout/lna_die.tcl

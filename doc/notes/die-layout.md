@@ -91,4 +91,4 @@ The row die_startup has not been run on the die. signoff/lna_die.toml names the 
 
 | failure | cause | fix |
 |---|---|---|
-| LVS reported an error on lna_die/port_order | the check reads the port order from the LEF, which was not built yet | the die's fault is built with `make layout lef` |
+| LVS reported an error on lna_die/port_order | the check reads the port order from the LEF, which was not built yet | `make layout` writes the LEF after the die's GDS, so the planted fault's build and CI have it |
