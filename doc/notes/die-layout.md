@@ -83,7 +83,7 @@ Every pin is labelled as a port of lna_die on a 1 um deep piece of metal at the 
 
 ## Checks
 
-`signoff run signoff/lna_die.toml --only drc,lvs,pex,lef,faults` on commit 1ec7d0d passed every check it ran. DRC found no violation, LVS matched 151 devices and 14 ports, and extraction gave 5089 fF of wiring. The planted fault tests/faults/die_o2_strap.patch, which leaves out the o2 strap, is caught by LVS, which reports an o2 net split in two. layout/rules.py on the die (substrate tie reach and space beside wide metal) finds no violation, with a worst tie distance of 6.2 um.
+`signoff run signoff/lna_die.toml --only drc,lvs,pex,lef,faults` passed every check it ran, on commit 1ec7d0d and again on e552640, which changed only the build. DRC found no violation, LVS matched 151 devices and 14 ports, and extraction gave 5089 fF of wiring. The planted fault tests/faults/die_o2_strap.patch, which leaves out the o2 strap, is caught by LVS, which reports an o2 net split in two. layout/rules.py on the die (substrate tie reach and space beside wide metal) finds no violation, with a worst tie distance of 6.2 um.
 
 The row die_startup has not been run on the die. signoff/lna_die.toml names the amplifier's start-up deck for now, which includes spice/lna_die.spice itself, so it has to be replaced by the die's own deck before the row means anything.
 
