@@ -11,7 +11,8 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all deps netlists layout layout-png extracted leaf test signoff typical crossings clean
+
+.PHONY: all deps netlists layout lef layout-png extracted leaf test signoff typical crossings clean
 
 all: netlists
 
@@ -21,15 +22,16 @@ DRAWN_LEAVES := $(CORE_LEAVES) lna_buffer lna_decap_buffer
 
 netlists: $(CELLS:%=$(NETLIST_DIR)/%.spice) $(NETLIST_DIR)/lna_core.spice $(NETLIST_DIR)/lna_die.spice
 
-# layout: every drawn leaf's GDS and the core's, under build/gds
+# layout: every drawn leaf's GDS, the core's and the die's under build/gds, and the die's LEF
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS_DIR := build/gds
+LEF_DIR := build/lef
 LAYOUT_SOURCES := $(wildcard layout/*.tcl) layout/extblock.py
 
-layout: $(GDS_DIR)/lna_core.gds
+layout: $(GDS_DIR)/lna_die.gds $(LEF_DIR)/lna_die.lef
 
-$(GDS_DIR)/lna_core.gds: $(LAYOUT_SOURCES)
+$(GDS_DIR)/lna_core.gds: $(filter-out layout/lna_die.tcl,$(LAYOUT_SOURCES))
 	@mkdir -p $(GDS_DIR)
 	rm -f $(GDS_DIR)/*.gds
 	cd $(GDS_DIR) && LAYOUT_DIR=$(CURDIR)/layout LAYOUT_STEP=leaves $(MAGIC) $(CURDIR)/layout/lna_core.tcl \
@@ -41,10 +43,28 @@ $(GDS_DIR)/lna_core.gds: $(LAYOUT_SOURCES)
 	    grep -h -A3 "Error" $(GDS_DIR)/magic-*.log; exit 1; fi
 	$(PYTHON_EXE) layout/extblock.py $@
 
-# pictures of the core and the buffer for the README, generated from the GDS by layout/plot_layout.py
+# the die: the core, the buffer and its decoupling read back from their GDS, with straps and
+# edge pins (a third Magic run)
+$(GDS_DIR)/lna_die.gds: $(GDS_DIR)/lna_core.gds layout/lna_die.tcl layout/common.tcl layout/extblock.py
+	cd $(GDS_DIR) && LAYOUT_DIR=$(CURDIR)/layout LAYOUT_STEP=die $(MAGIC) $(CURDIR)/layout/lna_die.tcl \
+	    > magic-die.log 2>&1 || { tail -20 magic-die.log; exit 1; }
+	@if grep -q "Error" $(GDS_DIR)/magic-die.log; then grep -h -A3 "Error" $(GDS_DIR)/magic-die.log; exit 1; fi
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# the die's LEF abstract, written by Magic from the die's GDS
+lef: $(LEF_DIR)/lna_die.lef
+
+$(LEF_DIR)/lna_die.lef: $(GDS_DIR)/lna_die.gds layout/lna_die.tcl
+	@mkdir -p $(LEF_DIR)
+	cd $(GDS_DIR) && LAYOUT_DIR=$(CURDIR)/layout LAYOUT_STEP=lef LEF_FILE=$(CURDIR)/$@ \
+	    $(MAGIC) $(CURDIR)/layout/lna_die.tcl > magic-lef.log 2>&1 || { tail -20 magic-lef.log; exit 1; }
+	@test -s $@ || { tail -20 $(GDS_DIR)/magic-lef.log; exit 1; }
+
+# pictures of the core, the buffer and the die for the README, generated from the GDS by layout/plot_layout.py
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py $(GDS_DIR)/lna_core.gds lna_core doc/lna_core_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py $(GDS_DIR)/lna_buffer.gds lna_buffer doc/lna_buffer_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py $(GDS_DIR)/lna_die.gds lna_die doc/lna_die_layout.png
 
 # Magic's extraction of each drawn leaf (signoff extract), fingers merged into one device
 # each, which is the netlist the benches simulate
