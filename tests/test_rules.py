@@ -18,6 +18,7 @@ SCRIPT = ROOT / "layout/rules.py"
 CORE = ROOT / "build/gds/lna_core.gds"
 TOP = "lna_core"
 BUFFER = ROOT / "build/gds/lna_buffer.gds"
+DIE = ROOT / "build/gds/lna_die.gds"
 
 spec = importlib.util.spec_from_file_location("rules", SCRIPT)
 rules = importlib.util.module_from_spec(spec)
@@ -228,6 +229,15 @@ def test_buffer_is_clean():
     if not BUFFER.is_file():
         pytest.fail(f"{BUFFER.relative_to(ROOT)} is missing: run `make layout` first")
     result, figures = run_rules(BUFFER, "lna_buffer")
+    assert result.returncode == 0, result.stdout
+    assert figures["lu_b_worst_um"] < rules.TIE_REACH_UM
+    assert all(value == 0 for name, value in figures.items() if name.endswith("_violations"))
+
+
+def test_die_is_clean():
+    if not DIE.is_file():
+        pytest.fail(f"{DIE.relative_to(ROOT)} is missing: run `make layout` first")
+    result, figures = run_rules(DIE, "lna_die")
     assert result.returncode == 0, result.stdout
     assert figures["lu_b_worst_um"] < rules.TIE_REACH_UM
     assert all(value == 0 for name, value in figures.items() if name.endswith("_violations"))

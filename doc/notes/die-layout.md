@@ -52,7 +52,7 @@ The table shows the wiring capacitance on the RF nets, summed from the capacitor
 | d1 | 161.1 fF | 172.5 fF |
 | rfout (the buffer's out) | 69.5 fF | 77.8 fF |
 
-The added capacitance at g1, d1 and rfout is small next to each pad's allowance of 150 fF in the package. It has not been simulated yet.
+The added capacitance at g1, d1 and rfout is small next to each pad's allowance of 150 fF in the package. On the extracted die, run D1 gave K of at least 2.61 over every code (ff_hot) and 2.74 at tt, against 2.91 at tt on the extracted leaves in run E4. The two netlists also differ in their fingers (signoff's extraction of the die keeps one device a finger, the leaves' are merged), and the two causes were not separated.
 
 ## Pins
 
@@ -85,7 +85,7 @@ Every pin is labelled as a port of lna_die on a 1 um deep piece of metal at the 
 
 `signoff run signoff/lna_die.toml --only drc,lvs,pex,lef,faults` passed every check it ran, on commit 1ec7d0d and again on e552640, which changed only the build. DRC found no violation, LVS matched 151 devices and 14 ports, and extraction gave 5089 fF of wiring. The planted fault tests/faults/die_o2_strap.patch, which leaves out the o2 strap, is caught by LVS, which reports an o2 net split in two. layout/rules.py on the die (substrate tie reach and space beside wide metal) finds no violation, with a worst tie distance of 6.2 um.
 
-The row die_startup has not been run on the die. signoff/lna_die.toml names the amplifier's start-up deck for now, which includes spice/lna_die.spice itself, so it has to be replaced by the die's own deck before the row means anything.
+Run D1 (`signoff run signoff/lna_die.toml --release`, commit 99d6be1) judged the die whole and gave SIGNOFF PASS. The start-up row uses the amplifier's own start-up deck, because signoff drops the deck's copy of lna_die and supplies the extracted die in its place (the run's deck holds no lna_die of its own). M1's current 20 us after the ramp was 7.77 mA at tt, 7.42 mA at ss_cold and 6.12 mA at ff_hot. The AC deck at every code gave K of 2.74, 2.76 and 2.61 and |delta| of at most 0.985 at the same corners.
 
 ## Failures met while drawing, and their fixes
 
