@@ -108,6 +108,7 @@ signoff: deps extracted
 	signoff run signoff/lna.toml
 	signoff run signoff/lna_core.toml
 	signoff run signoff/lna_buffer.toml
+	signoff run signoff/lna_die.toml
 
 # every bench once at the typical corner
 typical: deps extracted

@@ -1,6 +1,6 @@
 # louver-front LNA datasheet
 
-louver-front is a 2.44 GHz low-noise amplifier for an IHP SG13G2 receiver, built from sg13_lv MOS on one 1.2 V supply. A cascode first stage with inductive source degeneration is matched to 50 ohm, a resistively loaded common-source stage adds gain, and a source follower drives a 50 ohm load. Both gain stages are biased at a constant overdrive by a replica loop, and a 3-bit trim, chosen once per die at 27 C and 1.2 V, corrects the resistor and replica spread, so that the input IP3 holds at every corner. Two pins give two modes beside the normal one: en switches the amplifier off while the reference keeps flowing, and lg lowers the gain by about 10 dB for strong signals. The two gain stages, the bias, its start-up and the core's decoupling are drawn as one core of 226 by 419 um, and the buffer as a cell of 130.5 by 91.5 um beside its decoupling cell. The three coils are off the die.
+louver-front is a 2.44 GHz low-noise amplifier for an IHP SG13G2 receiver, built from sg13_lv MOS on one 1.2 V supply. A cascode first stage with inductive source degeneration is matched to 50 ohm, a resistively loaded common-source stage adds gain, and a source follower drives a 50 ohm load. Both gain stages are biased at a constant overdrive by a replica loop, and a 3-bit trim, chosen once per die at 27 C and 1.2 V, corrects the resistor and replica spread, so that the input IP3 holds at every corner. Two pins give two modes beside the normal one: en switches the amplifier off while the reference keeps flowing, and lg lowers the gain by about 10 dB for strong signals. It is delivered as one drawn cell of 438.2 by 419.1 um, which holds the two gain stages, the bias, its start-up, the output buffer and the decoupling. The three coils are off the die.
 
 | main figure | typical (tt) | worst over the corners | limit |
 |---|---|---|---|
@@ -189,15 +189,41 @@ IIP3 against code is plotted below from `make model-codes` on commit 7505fd4, be
 
 No row of the specification covers S22. At tt, code 4, S22 is -2.15 dB at 2.44 GHz on the six extracted leaves (`make datasheet-plots`, commit d6b3c41): the follower's low output resistance in series with the 6 pF output coupling. The gain into 50 ohm does not depend on it, but a filter or mixer behind this stage that expects a 50 ohm source will see that impedance instead.
 
-## Layout
+## Die
+
+The amplifier is delivered as one drawn cell, lna_die: the core, the output buffer and the buffer's decoupling, 438.2 by 419.1 um (183,650 um2 of bounding box). The coils and the pads are outside it. Run D1 (`signoff run signoff/lna_die.toml --release`, commit 99d6be1) passed the kit's DRC, LVS (151 devices, 14 ports), extraction and signoff's check of the LEF abstract, and on the extracted die with its coils in the package the start-up row gave at least 6.12 mA (ff_hot) and K at least 2.61 over every code (ff_hot).
 
 | cell | size | area of bounding box | run |
 |---|---|---|---|
-| lna_core | 226 by 419 um | 94,717 um2 | `signoff run signoff/lna_core.toml`, commit 338b96b |
-| lna_buffer | 130.5 by 91.5 um | 11,946 um2 | B1 (`signoff run signoff/lna_buffer.toml`, commit bf52a89) |
-| lna_decap_buffer | 6 by 6 MIM units with R_D | 40,093 um2 | B1 |
+| lna_die | 438.2 by 419.1 um | 183,650 um2 | D1 |
+| lna_core, inside the die | 226 by 419 um | 94,717 um2 | `signoff run signoff/lna_core.toml`, commit 338b96b |
+| lna_buffer, inside the die | 130.5 by 91.5 um | 11,946 um2 | B1 (`signoff run signoff/lna_buffer.toml`, commit bf52a89) |
+| lna_decap_buffer, inside the die | 6 by 6 MIM units with R_D | 40,093 um2 | B1 |
 
-The cells are not yet assembled into one die, and the coils and pads are outside them.
+Every pin is a 1 um deep piece of metal on the die's edge, labelled as a port. Coordinates are the pin's centre in the die's frame, whose lower left corner is at (-26, -6) um.
+
+| pin | edge | layer | x, y (um) |
+|---|---|---|---|
+| g1 | left | TopMetal1 | -25.5, 145 |
+| s1 | left | Metal5 | -25.5, 119.5 |
+| en | lower | Metal5 | -5.7, -5.5 |
+| d1 | lower | TopMetal2 | 89, -5.5 |
+| iref | lower | Metal5 | 105.6, -5.5 |
+| t2 | lower | Metal5 | 116.235, -5.5 |
+| t1 | lower | Metal5 | 120.745, -5.5 |
+| t0 | lower | Metal5 | 124.5, -5.5 |
+| vss | lower | Metal5 | 184.5, -5.5 |
+| vdd | lower | Metal5 | 192.5, -5.5 |
+| vddb | lower | TopMetal1 | 210, -5.5 |
+| vss | lower | Metal3 | 265, -5.5 |
+| vss | lower | Metal3 | 360, -5.5 |
+| rfout | right | Metal5 | 411.7, 164.5 |
+| vssd | right | Metal3 | 411.7, 188 |
+| lg | top | Metal4 | 201.75, 412.6 |
+
+vss is one net inside the die, joined in metal, with three pins. vssd is the buffer decoupling's return, which taps no substrate and meets vss only in the package. The LEF abstract (`make lef`) gives each pin on its own metal and covers the rest of every layer with an obstruction, so nothing may be routed over the die.
+
+![lna_die](lna_die_layout.png)
 
 ## Plots
 
@@ -213,11 +239,7 @@ Two-tone IIP3 at every code of the die trimmed at each corner, with the model da
 
 S21 and S11 in both modes at every corner, from the Touchstone files, are plotted in the section S-parameter files above.
 
-The drawn core and the drawn buffer (`make layout-png`):
-
-![lna_core](lna_core_layout.png)
-
-![lna_buffer](lna_buffer_layout.png)
+The die's layout is drawn in the section Die above, from the GDS by `make layout-png`.
 
 ## Model
 

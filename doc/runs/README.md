@@ -11,8 +11,11 @@ Every figure in the README and the datasheet names the run that made it. A sign-
 | S1 | `signoff sim signoff/lna.toml sparam noise tran twotone power startup loop vod model --schematic` | a9aeae7 | every leaf from its schematic with estimated wire loads, ideal die ground, no pads, the coils of the first re-tune, no mode circuits | every binding row met |
 | C1 | `signoff run signoff/lna_core.toml` | 338b96b | the drawn core, Magic's extraction | SIGNOFF PASS |
 | B1 | `signoff run signoff/lna_buffer.toml` | bf52a89 | the drawn buffer and its decoupling, Magic's extraction | SIGNOFF PASS |
+| D1 | `signoff run signoff/lna_die.toml --release` | 99d6be1 | the die drawn as one cell (core, buffer and the buffer's decoupling), Magic's extraction of the whole die, with its coils in the package | SIGNOFF PASS, release |
 
 Run E4 gave SIGNOFF PASS with the stretch row iip3_typical printed as missed (-7.48 dBm at tt) and nf_typical met (2.40 dB), and every mode row met. It ran while the RF wake-up record took one more core. Both planted faults were caught: the follower's sink M5 drawn at L = 0.13 um in the buffer's schematic and layout alike failed the iip3 row, and the enable switch driven from en instead of enb failed the off_current row (47 mA with en low). The trim picked codes 4, 3, 3, 7, 6, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs, as in run E3, and the model's own trim search picked the same codes from the block figures. The mode circuits cost high-gain S21 0.015 dB at ss_hot_bcs and at most 0.16 dB at any corner (ff_hot_wcs) against run E3, which gave 12.55 dB at ss_hot_bcs and 15.15 dB at tt.
+
+Run D1 judged the die drawn as one cell: the kit's DRC found no violation, LVS matched 151 devices and 14 ports, extraction gave 5089 fF of wiring, and the LEF of `make lef` passed signoff's lef check (size 438.2 by 419.1 um, 14 pins, no metal outside a pin or an obstruction). The die's start-up row gave M1 currents of 7.77, 7.42 and 6.12 mA at tt, ss_cold and ff_hot, and its AC deck at every code gave K of 2.74, 2.76 and 2.61 with |delta| at most 0.985. The planted slip, the o2 strap between the core and the buffer left out, failed LVS. The die's area is 183,650 um2.
 
 Run S1 has not been repeated on the schematic since the package ground. There K was 161, because the die ground was ideal; `doc/notes/package-ground.md` explains the fall to 2.66 and the fix.
 
@@ -29,6 +32,7 @@ Run S1 has not been repeated on the schematic since the package ground. There K 
 | gain-split | gain_split.txt | the split of gain between stage 1 and stage 2 on the model, and transistor runs at its optimum and 2.5 dB either side (commit ffdeffd) |
 | model-fault | model_fault.txt | the model and the two-tone with and without the planted buffer fault (commit ffdeffd, the fault then in the schematic alone) |
 | datasheet-plots | datasheet_plots.txt | the datasheet's S-parameter and noise plots and S22 at tt on the six extracted leaves |
+| touchstone | touchstone.txt | Touchstone files of lna_top, 0.1 to 20 GHz, in both modes at the seven corners, each at its trimmed code, from the sparam and lowgain benches' own AC runs on the six extracted leaves in the package (commit 1dc7850, 254 s with two runs at once): S21 at 2.44 GHz read back from the files is 12.56 dB (ss_hot_bcs) to 16.52 dB (ff_cold_wcs) in normal gain and 2.96 to 6.04 dB in low gain, 15.03 and 4.71 dB at tt; the files are built in build/touchstone and not kept, and the datasheet's plot of both modes comes from them |
 | finger-split | finger_split_twotone.txt | twotone run time on schematic, finger-split and merged netlists (commit b0d8fcb) |
 | s21-mismatch | s21_mismatch_ss_hot_bcs.txt | S21 over 20 mismatch samples at ss_hot_bcs on the extracted leaves (commit e01ad1e, before the package ground): 12.45 to 13.84 dB, sigma 0.35 dB, against at least 11 dB |
 | wakeup-calibration | wakeup_calibration.txt | the current error of M1, M3 and M5 worth 0.5 dB of gain at the seven corners, from I_REF stepped by 10 percent on the AC bench with the code held (commit ca34e47): 5.96, 5.49 and 6.01 percent at the tightest corners, the bounds of the enable bench |
