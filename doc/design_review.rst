@@ -406,11 +406,12 @@ the matched input to M1's gate-source; the two stretch rows pull the gain split 
 both met.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives
-against transistors) were run again with the package and the gain trim on the extracted leaves,
-outside CI, with ``make crossings`` on commit 19db63d: the sparam, noise, twotone, startup, loop,
-vod and model benches at ss_cold, ss_cold_bcs, ss_hot_bcs, ss_hot_hv, ff_hot_bcs and ff_hot_wcs.
-Every binding row held there (``doc/runs/crossings.txt``). The worst figures were S21 13.09 dB
-(ss_hot_bcs), IIP3 -8.65 dBm (ss_cold), NF 2.93 dB (ss_hot_bcs), K 159 (ss_hot_hv), start-up
-4.57 mA (ss_cold_bcs), phase margin 78.6 degrees (ss_cold_bcs), V_od drift 1.69 % (ss_cold_bcs
-and ss_hot_bcs), and the model was within 0.44 dB of the two-tone (ss_cold). The stretch rows
-hold only at tt, so their misses printed at other corners judge nothing.
+against transistors) were run again on the final circuit, with the package, the gain trim and the
+mode circuits on the extracted leaves, outside CI, with ``make crossings`` on commit db779b2: the
+sparam, noise, twotone, startup, loop, vod and model benches at ss_cold, ss_cold_bcs, ss_hot_bcs,
+ss_hot_hv, ff_hot_bcs and ff_hot_wcs. Every binding row held there (``doc/runs/crossings.txt``).
+The worst figures were S21 12.54 dB and K 2.66 (ss_hot_bcs), S11 -12.21 dB (ff_hot_wcs), NF
+3.05 dB (ss_hot_bcs), IIP3 -8.16 dBm (ss_cold), start-up 4.58 mA and phase margin 78.6 degrees
+(ss_cold_bcs), V_od drift 1.69 % (ss_cold_bcs and ss_hot_bcs), and the model was within 0.48 dB
+of the two-tone (ss_cold). The stretch rows hold only at tt, so their misses printed at other
+corners judge nothing.

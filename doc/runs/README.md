@@ -24,7 +24,7 @@ Run S1 has not been repeated on the schematic since the package ground. There K 
 | make target | record | what it shows |
 |---|---|---|
 | package-cases | package_no_decoupling.txt, package_ground.txt | the package without on-chip decoupling at tt (commit bf52a89): K = -0.90 with both decoupling cells left out, -2.19 with them left out and the buffer on the core's supply pin; every return through one common ground bond of 0.2 nH gives K -0.67 at ff_cold_wcs to -0.005 at ss_hot_bcs, and the largest common inductance with K above 1 at tt, ss_hot_bcs, ff_cold and ff_cold_wcs is 0.02 nH; the die ground alone keeps K above 1 up to 0.1 nH (0.05 nH with the buffer's decoupling returned to the die ground) |
-| crossings | crossings.txt | the sparam, noise, twotone, startup, loop, vod and model benches at the specification's corner crossings ss_cold, ss_cold_bcs, ss_hot_bcs, ss_hot_hv, ff_hot_bcs and ff_hot_wcs on the six extracted leaves with the package ground (commit bf52a89, before the mode circuits): every binding row met; worst S21 12.55 dB and K 2.65 (ss_hot_bcs), S11 -12.22 dB (ff_hot_wcs), NF 3.04 dB (ss_hot_bcs), IIP3 -8.28 dBm (ss_cold), start-up 4.58 mA and phase margin 78.6 deg (ss_cold_bcs), model within 0.49 dB (ss_cold); only the stretch rows, which hold at tt, print as missed elsewhere |
+| crossings | crossings.txt | the sparam, noise, twotone, startup, loop, vod and model benches at the specification's corner crossings ss_cold, ss_cold_bcs, ss_hot_bcs, ss_hot_hv, ff_hot_bcs and ff_hot_wcs on the six extracted leaves with the package ground and the mode circuits (commit db779b2): every binding row met; worst S21 12.54 dB and K 2.66 (ss_hot_bcs), S11 -12.21 dB (ff_hot_wcs), NF 3.05 dB (ss_hot_bcs), IIP3 -8.16 dBm (ss_cold), start-up 4.58 mA and phase margin 78.6 deg (ss_cold_bcs), V_od drift 1.69 % (ss_cold_bcs and ss_hot_bcs), model within 0.48 dB (ss_cold); in low gain, from the model bench, IIP3 -2.27 dBm (ss_cold_bcs) and the model within 0.89 dB (ff_hot_wcs); the lowgain and enable benches were not run there; only the stretch rows, which hold at tt, print as missed elsewhere |
 | p1db | p1db.txt | the input 1 dB compression point of one 2.44 GHz tone at the seven corners on the six extracted leaves with the package ground and the mode circuits, in the normal mode (commit 7d451e0): -16.52 dBm (ss_hot_bcs) to -17.88 dBm (ss_cold), -17.21 dBm at tt, 9.6 to 10.0 dB below the IIP3 of run E4 |
 | coil-retune | coil_retune.txt | Lg, Ls and Ld swept around the frozen values at tt on the six extracted leaves with the package ground (commit 58aaa8b): with the frozen Lg 6.25 nH, Ls 0.6 nH and Ld 1.88 nH, S21 peaks and S11 is lowest at 2.44 GHz (15.16 dB, -15.8 dB) |
 | model-codes | model_iip3_by_code.txt | two-tone and model IIP3 at every code of the die trimmed at each corner |
