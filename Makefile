@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all deps netlists layout layout-png extracted leaf test signoff typical crossings clean
+.PHONY: all deps netlists layout layout-png schematic-png extracted leaf test signoff typical crossings clean
 
 all: netlists
 
@@ -45,6 +45,11 @@ $(GDS_DIR)/lna_core.gds: $(LAYOUT_SOURCES)
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py $(GDS_DIR)/lna_core.gds lna_core doc/lna_core_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py $(GDS_DIR)/lna_buffer.gds lna_buffer doc/lna_buffer_layout.png
+
+# pictures of the leaf schematics for doc/design.md, exported by xschem without a display and
+# rasterized by ImageMagick
+schematic-png:
+	$(PYTHON) benches/schematic_png.py doc/design $(CELLS:%=xschem/%.sch) xschem/lna_top.sym
 
 # Magic's extraction of each drawn leaf (signoff extract), fingers merged into one device
 # each, which is the netlist the benches simulate
