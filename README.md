@@ -79,6 +79,8 @@ make typical    # Python packages, netlists, layout, extraction, every bench onc
 make test       # Python packages, netlists from xschem, the layout, then the pytest tests
 ```
 
+`doc/design.md` explains the circuit leaf by leaf, with pictures of the schematics that `make schematic-png` exports from xschem.
+
 `make typical` runs the sparam, noise, tran, twotone, power, startup, loop, vod, model, lowgain and enable benches once at tt. `make layout` draws the leaves and the core with Magic into `build/gds/`, and `make extracted` extracts each drawn leaf (`signoff extract layout/leaves.toml CELL`) and merges its fingers into `build/merged/`, the netlists that `signoff/lna.toml` simulates. `make signoff` runs the three configurations: `signoff/lna.toml`, every row at every corner with the 20 mismatch samples at tt and ff_hot_wcs, the model bench, the mode benches and the two planted faults, in about 15 minutes on 8 cores (run E4); `signoff/lna_core.toml`, the drawn core's DRC, LVS, extraction, start-up and planted faults, in about a minute; and `signoff/lna_buffer.toml`, the drawn buffer's and its decoupling's DRC, LVS, extraction, gain row and planted faults, in under a minute. `.ci/run` installs what it needs, builds the netlists, the layout and the extractions, runs `make test` and the sign-off of every configuration in `signoff/`, and prints `signoff/pending`, the list of what is still open.
 
 ## Blocks
@@ -205,7 +207,7 @@ The gain split was checked on the model (`make gain-split`). Moving gain between
 
 | folder | holds |
 |---|---|
-| xschem/ | leaf schematics, drawn by hand |
+| xschem/ | leaf schematics, drawn by hand, and the symbol of lna_top for a receiver schematic |
 | layout/ | Magic scripts of the six leaves and the core, the EXTBlock fix, the finger merge, the own layout rules, the layout pictures and the leaves' extraction configuration |
 | spice/ | lna_core, lna_top, coil, package |
 | benches/ | ngspice decks (power, startup, the core's start-up, the buffer's gain), the command benches (sparam, noise, tran, twotone, vod, loop, model, lowgain, enable, and p1db, device voltages, the wake-up calibration and the RF wake-up in records.toml), the loop bench's open core and the enable bench's probe core, the scripts and patches of the recorded runs (package and ground cases, coil re-tune, gain split, model records, datasheet plots, netlist comparison) |
