@@ -11,7 +11,6 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-
 .PHONY: all deps netlists layout lef layout-png schematic-png extracted leaf test signoff typical crossings clean
 
 all: netlists

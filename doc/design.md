@@ -55,7 +55,7 @@ The follower's output resistance is low and not matched: S22 is -2.15 dB at 2.44
 
 The bias holds M1's overdrive constant over supply and temperature. The reference current I_REF (20 uA) enters iref into M_REF, 35 units of 0.6 by 8 um, and that unit is the base of every copy in the cell. The trim DAC sums four legs of 24, 3, 6 and 12 units (0.686, 0.086, 0.171 and 0.343 I_REF), the first always on and the others switched by t0, t1 and t2, so that I_T = I_REF (0.70 + 0.0857 code). The PMOS mirror M_TD, M_TO turns I_T round into node r with 0.22 V of headroom at ss.
 
-The loop PMOS (gate pg) feed the replica M_A, two fingers of M1, and M_B, eight fingers of M1 at a quarter of M_A's current density, with equal currents. I_T flows from r through R_OD into M_B's diode, so the OTA's reference input sits at M_B's V_GS plus I_T R_OD. The OTA drives pg until M_A's gate (va) equals that voltage, so the difference of the two V_GS equals I_T R_OD. For a square-law device at a quarter of the density that difference is half the overdrive, so M_A, and M1 with it, runs at an overdrive of about 2 I_T R_OD. R_OD is rppd (1 by 18 um, sized so that code 3.4 gives 7.5 mA at tt) in series with rsil (0.5 by 140 um), whose temperature coefficient keeps the overdrive flat over temperature. Over -40 to 85 C the overdrive moved at most 1.69 percent against 27 C (run E4).
+The loop PMOS (gate pg) feed the replica M_A, two fingers of M1, and M_B, eight fingers of M1 at a quarter of M_A's current density, with equal currents. I_T flows from r through R_OD into M_B's diode, so the OTA's reference input sits at M_B's V_GS plus I_T R_OD. The OTA drives pg until M_A's gate (va) equals that voltage, so the difference of the two V_GS equals I_T R_OD. For a square-law device at a quarter of the density that difference is half the overdrive, so M_A, and M1 with it, would run at an overdrive of 2 I_T R_OD. M_B sits in moderate inversion at tt, and there the overdrive comes out nearer 1.7 I_T R_OD (case 1 of the design review, `doc/design_review.rst`). R_OD is rppd (1 by 18 um, sized so that code 3.4 gives 7.5 mA at tt) in series with rsil (0.5 by 140 um), whose temperature coefficient keeps the overdrive flat over temperature. Over -40 to 85 C the overdrive moved at most 1.69 percent against 27 C (run E4).
 
 The same pg drives M_PC into M_C, one finger of M3 at M_A's density, which gives vg2, and M_PN into M_N, two fingers of M5, which gives vbn at about 0.2 mA. The OTA is a two-stage Miller amplifier with its input pair (M_IA, M_IR) in weak inversion, so that its input range reaches 0.85 V at 1.08 V (`doc/notes/bias-ota-input-range.md`), a 2.3 uA tail and a 1.35 pF Miller capacitor with a zero resistor. Its output device M_O is exactly 20 times M_L1 for 20 times the current, which removes the systematic offset (`doc/notes/bias-ota-systematic-offset.md`). The loop's phase margin, read by double injection, is at least 78.4 degrees (run E4).
 
@@ -77,25 +77,71 @@ Each supply pin is behind a bond wire of 1 nH, so without on-chip decoupling the
 
 ## The die
 
-The die (`spice/lna_die.spice`) holds the core, the buffer and the buffer's decoupling. The core (`spice/lna_core.spice`) joins stage 1, stage 2, the bias, the start-up and one lna_decap on vdd, and is drawn as one cell of 226 by 419 um. The buffer is drawn as its own cell of 130.5 by 91.5 um, beside lna_decap_buffer. The die has one ground, vss, reached through four down-bonds in the package, because Magic's extraction has one substrate node and LVS joins every ground that taps it. The buffer's decoupling return, vssd, is a pin of its own that taps no substrate, and Ls returns off the die at lna_top's pin gls. The three cells are drawn but not yet assembled into one die layout, which `signoff/pending` keeps open.
+The die (`spice/lna_die.spice`, `layout/lna_die.tcl`) holds the core, the buffer and the buffer's decoupling, 438.2 by 419.1 um (183,650 um2, run D1). A third Magic step reads the core's and the buffer's GDS back unchanged and draws only the straps between them and the pins on the die's edge. The buffer sits in a column right of the core, 20 um away, with its o2 and vbn pins level with the core's, so both straps are straight (o2 is 23 um of Metal4). The buffer's decoupling sits above the buffer, mirrored so that its vdd pin faces the gap. vddb climbs the gap on TopMetal1, d1 leaves downward over the bias so that it never runs beside g1 and s1, and rfout leaves on the right edge.
+
+![lna_die](lna_die_layout.png)
+
+The die has one ground, vss, joined in metal inside the die and brought out at three pins on the lower edge, because Magic's extraction has one substrate node and LVS joins every ground that taps it. A split ground could not be drawn or checked apart. The buffer decoupling's return, vssd, is a pin of its own that taps no substrate, and Ls returns off the die at lna_top's pin gls. On the extracted die with its coils in the package, K is at least 2.61 over every code at tt, ss_cold and ff_hot (run D1). `doc/notes/die-layout.md` has the straps and the pin map.
 
 `spice/lna_top.spice` adds the three coils to the die, and `spice/package.spice` puts lna_top behind its bond wires and pads for every bench.
 
+## Layout of the core and the buffer
+
+The core is drawn by Magic scripts in `layout/`: one file a leaf, each placing the kit's device generators and drawing its own wires, and `layout/lna_core_straps.tcl`, which places the leaves and draws the straps between them. `layout/lna_core.tcl` runs both steps. The leaves are read back from their own GDS when the core is assembled, because Magic drops layers from poly resistors when it writes them again lower in a hierarchy.
+
+![lna_core](lna_core_layout.png)
+
+The core is 226 by 419 um (94,717 um2 of bounding box, `signoff run signoff/lna_core.toml` on commit 338b96b), and the MIM capacitors take most of it: the decoupling array on top, stage 1 (left) and stage 2 (right) above the bias, and the start-up turned upright along the left edge. Stage 1's low-gain leg and its inverter sit at its right end, above stage 2, and the enable switch and its inverter at the lower end of the start-up. Two Metal5 buses on the right carry vdd and vss. o2, vbn and lg leave on the right edge towards the buffer, g1 and s1 on the left, and iref, the trim pins and en on the lower edge. The picture is written from the GDS by `make layout-png`.
+
+| port of lna_core | layer | edge |
+|---|---|---|
+| g1 | TopMetal1 | left, stage 1 |
+| s1 | Metal5 | left, stage 1 |
+| d1 | Metal5 | between stage 1 and stage 2 |
+| o2 | Metal4 | right |
+| vbn | Metal3 | right |
+| iref, t0, t1, t2, en | Metal5 | lower |
+| lg | Metal4 | right |
+| vdd, vss | Metal5 | lower end of the buses |
+
+Matching follows the leaves: the replicas M_A and M_B are one common-centroid row of single fingers of M1's size and orientation, with a dummy at each end, at the top left of the bias, below M1's left end and about 12 um from it, with the bias's vss rail and the va and vg2 straps in between; the DAC legs, M_REF, M_T and M_K are one array of the 0.6 by 8 um unit with dummy units at every row end; the loop PMOS are one interdigitated row; and the OTA pair sits side by side. The project's own layout rules (LU.b, and the specification's wide-metal spacing) are measured by `layout/rules.py`: on the core the farthest N+ from a substrate tie is 6.2 um and no wide line has a neighbour too close (`tests/test_rules.py`, which also plants one fault for each rule in a copy of the core). Current-carrying lines were drawn to at most 1 mA per um of Metal1 to Metal5, under the 1 mA/um (Metal1) and 2 mA/um (Metal2 to Metal5) that the kit's technology LEF gives; the kit files on this machine give no current limit for rppd, so R_L2 and R_P2 (0.7 and 0.77 mA per um of width) are not checked against one.
+
+The buffer is a leaf of its own (`layout/lna_buffer.tcl`), drawn in the same Magic run as the core's leaves and placed in the die beside the core. It is 130.5 by 91.5 um (11,946 um2 of bounding box, run B1). M5 and M4 are stacked in the lower left so that the follower's current flows straight down from M4 into M5, with the vdd plate (Metal3 and Metal4) on top and a 70 um vss plate below, and the eight MIM units of C_C3 and C_OUT fill a 4 by 2 array above them with R_B4 in between. o2 (Metal5), vbn (Metal3) and vdd (Metal3 and Metal4) are on the left edge, facing the core's o2 and vbn, out (Metal5) is on the right edge, and vss runs along the lower edge. Its farthest N+ from a substrate tie is 2.9 um. lna_decap_buffer is lna_decap's layout with the bottom plates' strap ending in its own pin, ret, and the substrate tie on a pin of its own, vss (40,093 um2). `doc/notes/buffer-layout.md` has the details.
+
+![lna_buffer](lna_buffer_layout.png)
+
+## Supply and package
+
+Every bench feeds the amplifier from a board supply through `spice/package.spice`. Each supply pin is behind a bond wire of 1 nH in series with 0.3 ohm, and the buffer has its own pin, vddb, so its drain current does not flow through the core's bond wire. The die ground, vss, reaches the package's paddle through four down-bonds of 0.2 nH and 0.05 ohm each. Ls is off the die, and its far end (gls) returns to the paddle on its own, so the input loop does not share the die's ground bonds. The buffer's decoupling (lna_decap_buffer on vddb) returns through its own pin, vssd, and its own down-bond, so the output current does not cross the die's ground bonds either. g1, s1, d1 and rfout each carry 150 fF to the die ground for the pad and its ESD. Board-side sources and loads return to the paddle.
+
+The ground is where the stability margin lives. With every return through one common bond, K falls below 1 at 0.03 nH, and the design as drawn keeps K above 1 up to 0.1 nH of die ground (two down-bonds), with K at least 2.65 at its four (`make package-cases`, commit bf52a89, `doc/runs/package_ground.txt`, and `doc/notes/package-ground.md`). Each supply pin holds a damped decoupling cell of 49 pF behind R_D, about 2 ohm of rsil, which sits where K peaks against the bond wire's resonance; with both cells left out K is -0.90 at tt (`doc/runs/package_no_decoupling.txt`).
+
+## Trim
+
+The code is chosen on the die that is then measured. The command benches (`benches/rfbench.py`) first run the search of `lna/search.py` at 27 C and 1.2 V. For each code it takes the amplifier's gain from the 50 ohm source to the 50 ohm load at 2.44 GHz, and it also sweeps the bench's reference current by 30 percent around 20 uA, which moves V_A and M1's gate, so that a polynomial fit of M1's current against V_A gives c1, c3 and gm/I_D. The code whose gain is nearest the frozen target (15.16 dB, the typical die at code 4 on the six extracted leaves in the package, from `make trim-target`) is taken, the lower one on a tie, among the codes up to the gain's peak. The bench prints it with its residual in dB and a flag at either end of the range.
+
+We trim by gain because IIP3 is set at the output. At one corner, IIP3 plus gain changes little from die to die (0.7 dB over the ff_hot_wcs samples), so a die with more gain has less IIP3, and the gain moves with the load resistors and with the copies of the bias in stage 2 and the follower, which M1's gm/I_D never sees (`doc/notes/rf-iip3-mismatch-hot-wcs.md`). The replica loop still holds M1's overdrive over supply and temperature with the code held. Codes past the gain's peak are left out because there o2 runs out of room and the gain falls back. M1's gm/I_D and the predicted stage 1 IIP3 (from c1, c3 and the measured match gain) are printed as checks. At ss_hot_bcs the target is out of reach, so that corner takes code 7 and is flagged. The measurement then repeats the search's operating point for the chosen code and stops unless V_A and M1's current agree to 0.1 mV and 0.1 percent, and only then moves to the corner's own supply and temperature.
+
+## Model
+
+`lna/model.py` cascades stage 1 (from the source EMF to d1), stage 2 (d1 to o2) and the buffer (o2 to rfout). Each stage has its voltage gain, its IIP3 as a tone amplitude at its own input, and its own noise referred to its input, all taken by the model bench (`benches/rfbench.py model`) from block benches at the same corner and code on the extracted leaves, in the package. Stage 1 is driven from 50 ohm through Lg, and stage 2 and the buffer by tone currents into d1 and o2, so each sees the impedance that feeds it in the amplifier and is loaded by the next stage. IIP3 follows the Soorapanth and Lee paper, section III, equation (12), noise follows Friis with available gains, and S21 is twice the product of the gains. The bench prints the model beside the two-tone, `.noise` and AC figures of the same die, and the row model_iip3 holds the IIP3 difference to 2 dB. The model also runs its own trim search from the block gains. `doc/notes/model-bench.md` has the details.
+
+The gain split was checked on the model (`make gain-split`). Moving gain between stage 1 and stage 2 at constant total gain, with each stage's output IIP3 and input noise held, IIP3 minus NF at tt peaks 0.22 dB below the built stage 1 gain, only 0.001 dB better than the design. The noise row at ss_hot_bcs bounds the split 7.5 dB below the built one, and the IIP3 row at ss_cold 7.8 dB above it. A transistor run on the schematic at the optimum moved IIP3 minus NF by -0.015 dB (model -0.001 dB). Runs 2.5 dB either side show where the model's assumption ends: a smaller R_L2 also gives o2 more DC room, so at +2.3 dB the transistors gained 0.19 dB, and at -2.5 dB the lost gain pushed the trim to code 6 and IIP3 fell 3.9 dB.
+
 ## Views for an integrator
 
-| view | where | state |
-|---|---|---|
-| xschem symbol | `xschem/lna_top.sym` | built and tested |
-| datasheet | `doc/datasheet.md` | built |
-| GDS of the leaves and the core | `build/gds/`, from `make layout` | built, not committed |
-| GDS macro of the die | | not drawn yet |
-| LEF abstract of the die | | waits for the die's layout |
-| Touchstone files | | not written yet |
+| view | where |
+|---|---|
+| GDS macro of the die | `build/gds/lna_die.gds`, from `make layout` |
+| LEF abstract of the die | `build/lef/lna_die.lef`, from `make lef` (Magic's `lef write -hide`), checked by signoff's lef check |
+| xschem symbol | `xschem/lna_top.sym`, tested by `tests/test_symbol.py` |
+| Touchstone files | `build/touchstone/lna_top_<corner>_<mode>.s2p`, from `make touchstone` |
+| datasheet | `doc/datasheet.md` |
 
 ![lna_top symbol](design/lna_top.png)
 
-The symbol places lna_top with its coils: the inputs (rfin, iref, the trim pins t2 t1 t0 and the mode pins en and lg) are on the left, rfout and the pads g1, s1 and d1 on the right, vdd and vddb on top, and vss, vssd and gls below. Its netlist line lists the pins in the order of the `.subckt` line of `spice/lna_top.spice` and names lna_top. Instead of a lna_top.sch, its `spice_sym_def` attribute includes `spice/coil.spice`, `build/netlist/lna_die.spice` and `spice/lna_top.spice`, found from the symbol's own folder. The receiver must therefore run `make netlists` first and put this project's `xschem/` folder on its `XSCHEM_LIBRARY_PATH`, and its deck loads the kit's models itself.
+The symbol places lna_top with its coils: the inputs (rfin, iref, the trim pins t2 t1 t0 and the mode pins en and lg) are on the left, rfout and the pads g1, s1 and d1 on the right, vdd and vddb on top, and vss, vssd and gls below. Its netlist line lists the pins in the order of the `.subckt` line of `spice/lna_top.spice` and names lna_top. Instead of a lna_top.sch, its `spice_sym_def` attribute includes `spice/coil.spice`, `build/netlist/lna_die.spice` and `spice/lna_top.spice`, found from the symbol's own folder. The receiver must therefore run `make netlists` first and put this project's `xschem/` folder on its `XSCHEM_LIBRARY_PATH`, and its deck loads the kit's models itself. Note that these are the leaves' schematic netlists, which carry no wire loads.
 
 `tests/test_symbol.py` netlists `tests/cases/lna_top_placed.sch`, which places the symbol with a pin on each of its terminals, checks the instance line against the `.subckt` line name by name, and checks that a copy of the symbol with t0 and t1 swapped is caught. It then puts the placed schematic in place of lna_top inside the package's own subcircuit and runs an operating point at tt with the kit's models, code 4 and the normal mode, which must give a supply current between 24 and 32 mA.
 
-The datasheet gives the ports, the package that the figures assume, the results of run E4 and the modes. The die's GDS macro and its LEF abstract will follow once the core, the buffer and its decoupling are assembled into one drawn cell. Touchstone files of every corner and mode at the trimmed code are planned as a make target from the sparam bench.
+The Touchstone files carry the sparam and lowgain benches' own networks from 0.1 to 20 GHz at the trimmed code, with the corner, code and mode in their comment lines.
