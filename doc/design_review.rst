@@ -299,8 +299,10 @@ commit d6fd82c, with the enable and low-gain circuits drawn into the leaves and 
        (commit bf52a89, ``doc/runs/package_ground.txt``): every return through one 0.2 nH bond
        gives K -0.67 to -0.005 at tt, ss_hot_bcs, ff_cold and ff_cold_wcs, and the largest common
        inductance with K above 1 is 0.02 nH. The die ground alone holds K above 1 up to 0.1 nH
-       (0.05 nH with the decoupling returned to the die ground). The AC deck for K on the
-       extracted die is not built yet, because the die is not drawn yet (``signoff/pending``).
+       (0.05 nH with the decoupling returned to the die ground). Run D1
+       (``signoff run signoff/lna_die.toml --release``, commit 99d6be1): the AC deck on the die
+       drawn as one cell and extracted whole, with its coils, pads and ground bonds, gives K at
+       least 2.61 over every code at tt, ss_cold and ff_hot (row die_k, at least 2).
    * - T2
      - A buffer ground split from the core's cannot be drawn or extracted apart, because the
        substrate joins them.
@@ -308,8 +310,9 @@ commit d6fd82c, with the enable and low-gain circuits drawn into the leaves and 
      - One ground, vss, with several down-bonds. The decoupling return vssd carries no
        substrate tie and no device body: R_D's body and the tie of lna_decap_buffer stay on vss.
      - ``signoff run signoff/lna_buffer.toml``: LVS of lna_decap_buffer matches with ret and vss
-       apart, and the amplifier is judged with one die ground in run E3. The die drawn as one
-       cell is not built yet.
+       apart, and the amplifier is judged with one die ground in run E3. Run D1: the die drawn
+       as one cell has one vss net joined in metal with three pins, LVS matches it with vssd
+       apart, and its AC deck runs on the grounds joined as drawn (K at least 2.61).
    * - T3
      - An enable that forces only the loop, the gates and vbn leaves the bias mirrors running,
        50 to 74 uA against a 2 uA aim.
