@@ -61,7 +61,7 @@ make typical    # Python packages, netlists, layout, extraction, every bench onc
 make test       # Python packages, netlists from xschem, the layout and LEF, then the pytest tests
 ```
 
-`make layout` draws the leaves, the core and the die with Magic into `build/gds/` and writes the die's LEF, and `make extracted` extracts each drawn leaf and merges its fingers into `build/merged/`, the netlists that `signoff/lna.toml` simulates. `make signoff` runs the four configurations, about 15 minutes on 8 cores. `.ci/run` installs what it needs, builds the netlists, the layout and the extractions, runs `make test` and the sign-off of every configuration in `signoff/`, and prints `signoff/pending`. Longer runs are make targets outside CI, listed with their records in `doc/runs/README.md`.
+`make layout` draws the leaves, the core and the die with Magic into `build/gds/` and writes the die's LEF, and `make extracted` extracts each drawn leaf and merges its fingers into `build/merged/`, the netlists that `signoff/lna.toml` simulates. `make signoff` runs the four configurations, about 15 minutes on 8 cores. `.ci/run` installs what it needs, builds the netlists, the layout and the extractions, runs `make test` and the sign-off of every configuration in `signoff/`, and prints `signoff/pending`. Longer runs are make targets outside CI, listed with their records in `doc/runs/README.md`. `make schematic-png`, which redraws the design document's schematic pictures, also needs ImageMagick's `magick`.
 
 ## Ports
 
