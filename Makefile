@@ -316,7 +316,7 @@ IIP3_RECORD ?= $(RUNS)/model_iip3_by_code.txt
 datasheet-plots: deps extracted
 	@mkdir -p $(RUNS) doc/datasheet
 	@commit=$$(git describe --always --dirty); \
-	$(PYTHON) benches/datasheet_plots.py --commit $$commit --iip3-record $(IIP3_RECORD)
+	$(PYTHON) benches/datasheet_plots.py --commit $$commit --iip3-record $(IIP3_RECORD) --allow-failed-runs
 
 # Touchstone files of both modes at every corner, at the trimmed code, written from the
 # sparam and lowgain benches' own AC runs, and the datasheet's plot of both modes from them

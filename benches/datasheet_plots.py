@@ -66,14 +66,19 @@ class CornerSweep:
 class CodeRecord:
     title: str
     corners: dict
+    failed: tuple = ()
 
 
 RUN = re.compile(r"^(\w+?)_code_(\d+)(?:\.0)?$")
+FAILED = re.compile(r"^(\w+?_code_\d+(?:\.0)?) failed: (.+)$")
 COLUMNS = ("code", "measured_code", "model_iip3_dbm", "twotone_iip3_dbm")
 
 
-def read_iip3_record(path):
-    """Two-tone and model IIP3 at every code of every corner from a `make model-codes` record."""
+def read_iip3_record(path, allow_failed=False):
+    """Two-tone and model IIP3 at every code of every corner from a `make model-codes` record.
+
+    A failed run is refused, unless allow_failed, which leaves a gap (NaN) at that code and
+    lists the run in `failed`. The trimmed code's run must never have failed."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such record")
@@ -93,10 +98,20 @@ def read_iip3_record(path):
         raise MeasurementError(f"{path}: no column {', '.join(missing)}")
 
     rows = {}
+    failed = []
     for number, line in enumerate(lines[heads[0] + 1:], start=heads[0] + 2):
         where = f"{path}:{number}"
         words = line.split()
         if not words or re.match(r"^\d+ runs, \d+ failed$", line.strip()):
+            continue
+        gap = FAILED.match(line.strip())
+        if gap and allow_failed:
+            run = RUN.match(gap.group(1))
+            corner, code = run.group(1), int(run.group(2))
+            if code not in CODES or (corner, code) in rows:
+                raise MeasurementError(f"{where}: code {code} out of range or repeated")
+            rows[corner, code] = None
+            failed.append((corner, code, gap.group(2)))
             continue
         match = RUN.match(words[0])
         if not match or len(words) != len(columns) + 1:
@@ -117,16 +132,22 @@ def read_iip3_record(path):
         absent = [str(code) for code in CODES if (corner, code) not in rows]
         if absent:
             raise MeasurementError(f"{path}: no run of code {', '.join(absent)} at {corner}")
-        trimmed = {rows[corner, code]["code"] for code in CODES}
+        measured = {code: rows[corner, code] for code in CODES if rows[corner, code] is not None}
+        trimmed = {values["code"] for values in measured.values()}
         if len(trimmed) != 1:
             raise MeasurementError(f"{path}: the runs of {corner} disagree on the trimmed code")
+        trimmed = int(trimmed.pop())
+        if trimmed not in measured:
+            raise MeasurementError(f"{path}: the run of the trimmed code {trimmed} at {corner} failed")
         corners[corner] = CornerSweep(
-            twotone_dbm=tuple(rows[corner, code]["twotone_iip3_dbm"] for code in CODES),
-            model_dbm=tuple(rows[corner, code]["model_iip3_dbm"] for code in CODES),
-            trimmed=int(trimmed.pop()))
+            twotone_dbm=tuple(measured[code]["twotone_iip3_dbm"] if code in measured else math.nan
+                              for code in CODES),
+            model_dbm=tuple(measured[code]["model_iip3_dbm"] if code in measured else math.nan
+                            for code in CODES),
+            trimmed=trimmed)
     if not corners:
         raise MeasurementError(f"{path}: no runs")
-    return CodeRecord(title, corners)
+    return CodeRecord(title, corners, tuple(failed))
 
 
 # simulation of the extracted leaves at tt
@@ -258,13 +279,14 @@ def plot_iip3(record, limit):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=6.5, loc="center left", bbox_to_anchor=(1.01, 0.5))
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    caption(figure, f"{record.title} Plotted by make datasheet-plots.")
+    gaps = "".join(f" {corner} code {code} failed, left out." for corner, code, _ in record.failed)
+    caption(figure, f"{record.title} Plotted by make datasheet-plots.{gaps}")
     save(figure, "iip3_codes.png")
 
 
 # record
 
-def write_record(commit, choice, network, noise_frequency, nf_db, inoise):
+def write_record(commit, choice, network, noise_frequency, nf_db, inoise, record):
     inband = sparameter_figures(network, stability_band=SIGNAL_BAND)
     centre = centre_index(network.f)
     noise_centre = centre_index(noise_frequency)
@@ -282,6 +304,9 @@ def write_record(commit, choice, network, noise_frequency, nf_db, inoise):
         f"| NF | {nf_db[noise_centre]:.2f} dB | "
         f"{worst_noise_figure(noise_frequency, inoise):.2f} dB (highest) |",
     ]
+    lines += ["", f"IIP3 against code from: {record.title}"]
+    lines += [f"Left out of the IIP3 plot: {corner} code {code}, which failed ({reason})."
+              for corner, code, reason in record.failed]
     RECORD.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
@@ -290,17 +315,19 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--commit", required=True, help="git describe of the tree before the run")
     parser.add_argument("--iip3-record", type=pathlib.Path, default=IIP3_RECORD)
+    parser.add_argument("--allow-failed-runs", action="store_true",
+                        help="plot a record with failed runs as gaps, listed in the caption")
     arguments = parser.parse_args(argv)
 
     # a bad record fails before the simulation starts
     limit = limits()
-    record = read_iip3_record(arguments.iip3_record)
+    record = read_iip3_record(arguments.iip3_record, allow_failed=arguments.allow_failed_runs)
 
     choice, network, noise_frequency, nf_db, inoise = simulate(WORKDIR)
     plot_sparameters(network, choice.code, limit)
     plot_noise_figure(noise_frequency, nf_db, choice.code, limit)
     plot_iip3(record, limit)
-    write_record(arguments.commit, choice, network, noise_frequency, nf_db, inoise)
+    write_record(arguments.commit, choice, network, noise_frequency, nf_db, inoise, record)
     return 0
 
 

@@ -34,6 +34,26 @@ def test_bad_record_fails(cases, name):
         datasheet_plots.read_iip3_record(cases / name)
 
 
+def test_failed_run_is_a_listed_gap_when_allowed(cases):
+    record = datasheet_plots.read_iip3_record(cases / "model_codes_failed_run.txt", allow_failed=True)
+    sweep = record.corners["ff_hot_wcs"]
+    assert [code for code, value in enumerate(sweep.twotone_dbm) if value != value] == [3]
+    assert [code for code, value in enumerate(sweep.model_dbm) if value != value] == [3]
+    assert [(corner, code) for corner, code, _ in record.failed] == [("ff_hot_wcs", 3)]
+    assert "ngspice failed" in record.failed[0][2]
+    assert all(value == value for value in record.corners["tt"].twotone_dbm)
+
+
+def test_failed_trimmed_run_fails_even_when_allowed(cases, tmp_path):
+    text = (cases / "model_codes_failed_run.txt").read_text()
+    lines = [line for line in text.splitlines() if not line.startswith("ff_hot_wcs_code_2.0 ")]
+    lines.insert(5, "ff_hot_wcs_code_2.0 failed: not in the log: model_iip3_dbm")
+    path = tmp_path / "trimmed_failed.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="trimmed code 2"):
+        datasheet_plots.read_iip3_record(path, allow_failed=True)
+
+
 def test_missing_record_fails(tmp_path):
     with pytest.raises(MeasurementError, match="no such record"):
         datasheet_plots.read_iip3_record(tmp_path / "absent.txt")
