@@ -278,9 +278,12 @@ def plot_iip3(record, limit):
                    fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=6.5, loc="center left", bbox_to_anchor=(1.01, 0.5))
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    gaps = "".join(f" {corner} code {code} failed, left out." for corner, code, _ in record.failed)
-    caption(figure, f"{record.title} Plotted by make datasheet-plots.{gaps}")
+    figure.tight_layout(rect=(0, 0.09 if record.failed else 0.05, 1, 1))
+    gaps = ", ".join(f"{corner} code {code}" for corner, code, _ in record.failed)
+    text = f"{record.title} Plotted by make datasheet-plots."
+    if gaps:
+        text += f"\nLeft out, failed: {gaps}."
+    caption(figure, text)
     save(figure, "iip3_codes.png")
 
 

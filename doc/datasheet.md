@@ -183,11 +183,11 @@ The trim current is I_T = I_REF (0.70 + 0.0857 code), set by the pins t2 t1 t0. 
 
 The model's own trim search, run on the block figures alone, picks the same code at every corner. At ss_hot_bcs the target is out of reach and that corner takes code 7.
 
-IIP3 against code is plotted below from `make model-codes` on commit 7505fd4, before the package ground, the pads and the buffer's layout; it has not been run again since, because it takes about three hours of CPU. There, one code above the trimmed one, IIP3 fell 1.0 to 2.0 dB while S21 rose 0.9 to 1.6 dB, so the trim holds IIP3 by holding the gain. Over temperature at tt, with the code held, the two-tone IIP3 stayed between -8.04 and -7.57 dBm from -40 to 85 C on that commit (`make model-temperature`, commit ffdeffd, doc/runs/model_iip3_by_temperature.txt).
+IIP3 against code is plotted below from `make model-codes` on commit 13916c5, the final circuit on the six extracted leaves in the package, 56 runs of the model bench (every code of the die trimmed at each corner). One code above the trimmed one, IIP3 fell 0.94 to 1.94 dB while S21 rose 0.95 to 1.65 dB, so the trim holds IIP3 by holding the gain. The model is within 0.48 dB of the two-tone at the trimmed codes and up to 1.76 dB off at codes far from them (ff_cold_wcs, code 7). Two runs failed the two-tone's own spectral check, which refuses a neighbouring bin less than 20 dB below an IM3 product (ff_cold at code 0 and ff_hot_wcs at code 7), and are left out of the plot. Over temperature at tt, with the code held, the two-tone IIP3 stayed between -8.04 and -7.57 dBm from -40 to 85 C on commit ffdeffd, before the package ground (`make model-temperature`, doc/runs/model_iip3_by_temperature.txt).
 
 ## Output match
 
-No row of the specification covers S22. At tt, code 4, S22 is -2.15 dB at 2.44 GHz on the six extracted leaves (`make datasheet-plots`, commit d6b3c41): the follower's low output resistance in series with the 6 pF output coupling. The gain into 50 ohm does not depend on it, but a filter or mixer behind this stage that expects a 50 ohm source will see that impedance instead.
+No row of the specification covers S22. At tt, code 4, S22 is -2.15 dB at 2.44 GHz on the six extracted leaves (`make datasheet-plots`, commit f53e480): the follower's low output resistance in series with the 6 pF output coupling. The gain into 50 ohm does not depend on it, but a filter or mixer behind this stage that expects a 50 ohm source will see that impedance instead.
 
 ## Die
 
@@ -227,13 +227,13 @@ vss is one net inside the die, joined in metal, with three pins. vssd is the buf
 
 ## Plots
 
-S-parameters and noise figure at tt, code 4, on the six extracted leaves (`make datasheet-plots`, commit d6b3c41):
+S-parameters and noise figure at tt, code 4, on the six extracted leaves (`make datasheet-plots`, commit f53e480):
 
 ![S-parameters](datasheet/sparameters.png)
 
 ![noise figure](datasheet/noise_figure.png)
 
-Two-tone IIP3 at every code of the die trimmed at each corner, with the model dashed, on the extracted leaves of commit 7505fd4, before the package ground (`make model-codes`):
+Two-tone IIP3 at every code of the die trimmed at each corner, with the model dashed, on the extracted leaves of commit 13916c5 (`make model-codes`):
 
 ![IIP3 against code](datasheet/iip3_codes.png)
 

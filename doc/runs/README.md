@@ -27,11 +27,11 @@ Run S1 has not been repeated on the schematic since the package ground. There K 
 | crossings | crossings.txt | the sparam, noise, twotone, startup, loop, vod and model benches at the specification's corner crossings ss_cold, ss_cold_bcs, ss_hot_bcs, ss_hot_hv, ff_hot_bcs and ff_hot_wcs on the six extracted leaves with the package ground and the mode circuits (commit db779b2): every binding row met; worst S21 12.54 dB and K 2.66 (ss_hot_bcs), S11 -12.21 dB (ff_hot_wcs), NF 3.05 dB (ss_hot_bcs), IIP3 -8.16 dBm (ss_cold), start-up 4.58 mA and phase margin 78.6 deg (ss_cold_bcs), V_od drift 1.69 % (ss_cold_bcs and ss_hot_bcs), model within 0.48 dB (ss_cold); in low gain, from the model bench, IIP3 -2.27 dBm (ss_cold_bcs) and the model within 0.89 dB (ff_hot_wcs); the lowgain and enable benches were not run there; only the stretch rows, which hold at tt, print as missed elsewhere |
 | p1db | p1db.txt | the input 1 dB compression point of one 2.44 GHz tone at the seven corners on the six extracted leaves with the package ground and the mode circuits, in the normal mode (commit 7d451e0): -16.52 dBm (ss_hot_bcs) to -17.88 dBm (ss_cold), -17.21 dBm at tt, 9.6 to 10.0 dB below the IIP3 of run E4 |
 | coil-retune | coil_retune.txt | Lg, Ls and Ld swept around the frozen values at tt on the six extracted leaves with the package ground (commit 58aaa8b): with the frozen Lg 6.25 nH, Ls 0.6 nH and Ld 1.88 nH, S21 peaks and S11 is lowest at 2.44 GHz (15.16 dB, -15.8 dB) |
-| model-codes | model_iip3_by_code.txt | two-tone and model IIP3 at every code of the die trimmed at each corner |
+| model-codes | model_iip3_by_code.txt | two-tone and model IIP3 at every code of the die trimmed at each corner on the six extracted leaves in the package (commit 13916c5, two runs at once, 84 minutes beside other work): 54 of 56 runs measured; the model within 0.48 dB at the trimmed codes (ss_cold) and up to 1.76 dB off at codes far from them (ff_cold_wcs, code 7); ff_cold at code 0 and ff_hot_wcs at code 7 failed the two-tone's spectral check (a neighbouring bin less than 20 dB below an IM3 product) |
 | model-temperature | model_iip3_by_temperature.txt | IIP3 at tt from -40 to 85 C with the code held: -8.04 to -7.57 dBm on transistors, the model within 0.44 dB (commit ffdeffd, before the package ground) |
 | gain-split | gain_split.txt | the split of gain between stage 1 and stage 2 on the model, and transistor runs at its optimum and 2.5 dB either side (commit ffdeffd) |
 | model-fault | model_fault.txt | the model and the two-tone with and without the planted buffer fault (commit ffdeffd, the fault then in the schematic alone) |
-| datasheet-plots | datasheet_plots.txt | the datasheet's S-parameter and noise plots and S22 at tt on the six extracted leaves |
+| datasheet-plots | datasheet_plots.txt | the datasheet's S-parameter and noise plots and S22 at tt on the six extracted leaves (commit f53e480): S21 15.05 dB at 2.44 GHz and 15.04 dB lowest in the band, S11 -15.58 dB, NF 2.40 dB worst in the band, S22 -2.15 dB at 2.44 GHz; the IIP3 plot from the model-codes record, with its two failed runs left out and listed |
 | touchstone | touchstone.txt | Touchstone files of lna_top, 0.1 to 20 GHz, in both modes at the seven corners, each at its trimmed code, from the sparam and lowgain benches' own AC runs on the six extracted leaves in the package (commit 1dc7850, 254 s with two runs at once): S21 at 2.44 GHz read back from the files is 12.56 dB (ss_hot_bcs) to 16.52 dB (ff_cold_wcs) in normal gain and 2.96 to 6.04 dB in low gain, 15.03 and 4.71 dB at tt; the files are built in build/touchstone and not kept, and the datasheet's plot of both modes comes from them |
 | finger-split | finger_split_twotone.txt | twotone run time on schematic, finger-split and merged netlists (commit b0d8fcb) |
 | s21-mismatch | s21_mismatch_ss_hot_bcs.txt | S21 over 20 mismatch samples at ss_hot_bcs on the extracted leaves (commit e01ad1e, before the package ground): 12.45 to 13.84 dB, sigma 0.35 dB, against at least 11 dB |
