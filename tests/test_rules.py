@@ -225,19 +225,11 @@ def test_core_is_clean():
     assert all(value == 0 for name, value in figures.items() if name.endswith("_violations"))
 
 
-def test_buffer_is_clean():
-    if not BUFFER.is_file():
-        pytest.fail(f"{BUFFER.relative_to(ROOT)} is missing: run `make layout` first")
-    result, figures = run_rules(BUFFER, "lna_buffer")
-    assert result.returncode == 0, result.stdout
-    assert figures["lu_b_worst_um"] < rules.TIE_REACH_UM
-    assert all(value == 0 for name, value in figures.items() if name.endswith("_violations"))
-
-
-def test_die_is_clean():
-    if not DIE.is_file():
-        pytest.fail(f"{DIE.relative_to(ROOT)} is missing: run `make layout` first")
-    result, figures = run_rules(DIE, "lna_die")
+@pytest.mark.parametrize("path, top", [(BUFFER, "lna_buffer"), (DIE, "lna_die")])
+def test_drawn_cell_is_clean(path, top):
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} is missing: run `make layout` first")
+    result, figures = run_rules(path, top)
     assert result.returncode == 0, result.stdout
     assert figures["lu_b_worst_um"] < rules.TIE_REACH_UM
     assert all(value == 0 for name, value in figures.items() if name.endswith("_violations"))
