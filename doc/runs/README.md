@@ -6,12 +6,15 @@ Every figure in the README and the datasheet names the run that made it. A sign-
 
 | run | command | commit | netlists | verdict |
 |---|---|---|---|---|
+| E5 | `signoff run signoff/lna.toml --release` | 26294fe | as E4, with lna_top placing the drawn die's netlist level (spice/lna_die.spice) | SIGNOFF PASS, release, in 13.7 min on 8 cores |
 | E4 | `signoff run signoff/lna.toml` | d6fd82c | the six drawn leaves extracted (capacitance, fingers merged by `make extracted`), with the mode circuits, in the package with its ground bonds and pad allowances | SIGNOFF PASS in 15.2 min on 8 cores |
 | E3 | `signoff run signoff/lna.toml` | e053ae2 | as E4, before the mode circuits | SIGNOFF PASS |
 | S1 | `signoff sim signoff/lna.toml sparam noise tran twotone power startup loop vod model --schematic` | a9aeae7 | every leaf from its schematic with estimated wire loads, ideal die ground, no pads, the coils of the first re-tune, no mode circuits | every binding row met |
 | C1 | `signoff run signoff/lna_core.toml` | 338b96b | the drawn core, Magic's extraction | SIGNOFF PASS |
 | B1 | `signoff run signoff/lna_buffer.toml` | bf52a89 | the drawn buffer and its decoupling, Magic's extraction | SIGNOFF PASS |
 | D1 | `signoff run signoff/lna_die.toml --release` | 99d6be1 | the die drawn as one cell (core, buffer and the buffer's decoupling), Magic's extraction of the whole die, with its coils in the package | SIGNOFF PASS, release |
+
+Run E5 gave exactly the figures of run E4 but for the low-gain IIP3 rows, whose two-tone in the model bench now steps at 4 ps like the others: lg_iip3 -1.91 dBm at worst (ss_cold) and lg_model_iip3 1.27 dB at worst (ff_cold_wcs). Both planted faults were caught (off_current read 47 mA with the enable switch's gate on en, and iip3 read -13.13 dBm at ss_cold with the follower's sink at L = 0.13 um), and the stretch row iip3_typical printed as missed at -7.48 dBm.
 
 Run E4 gave SIGNOFF PASS with the stretch row iip3_typical printed as missed (-7.48 dBm at tt) and nf_typical met (2.40 dB), and every mode row met. It ran while the RF wake-up record took one more core. Both planted faults were caught: the follower's sink M5 drawn at L = 0.13 um in the buffer's schematic and layout alike failed the iip3 row, and the enable switch driven from en instead of enb failed the off_current row (47 mA with en low). The trim picked codes 4, 3, 3, 7, 6, 2 and 2 at tt, ss_hot, ss_cold, ss_hot_bcs, ff_cold, ff_hot_wcs and ff_cold_wcs, as in run E3, and the model's own trim search picked the same codes from the block figures. The mode circuits cost high-gain S21 0.015 dB at ss_hot_bcs and at most 0.16 dB at any corner (ff_hot_wcs) against run E3, which gave 12.55 dB at ss_hot_bcs and 15.15 dB at tt.
 
