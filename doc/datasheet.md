@@ -187,7 +187,7 @@ IIP3 against code is plotted below from `make model-codes` on commit 13916c5, th
 
 ## Output match
 
-No row of the specification covers S22. At tt, code 4, S22 is -2.15 dB at 2.44 GHz on the six extracted leaves (`make datasheet-plots`, commit f53e480): the follower's low output resistance in series with the 6 pF output coupling. The gain into 50 ohm does not depend on it, but a filter or mixer behind this stage that expects a 50 ohm source will see that impedance instead.
+No row of the specification covers S22. At tt, code 4, S22 is -2.15 dB at 2.44 GHz on the six extracted leaves (`make datasheet-plots`, commit fd410b8): the follower's low output resistance in series with the 6 pF output coupling. The gain into 50 ohm does not depend on it, but a filter or mixer behind this stage that expects a 50 ohm source will see that impedance instead.
 
 ## Die
 
@@ -227,7 +227,7 @@ vss is one net inside the die, joined in metal, with three pins. vssd is the buf
 
 ## Plots
 
-S-parameters and noise figure at tt, code 4, on the six extracted leaves (`make datasheet-plots`, commit f53e480):
+S-parameters and noise figure at tt, code 4, on the six extracted leaves (`make datasheet-plots`, commit fd410b8):
 
 ![S-parameters](datasheet/sparameters.png)
 

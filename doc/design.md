@@ -47,7 +47,7 @@ R_L2 is rppd because o2's DC level decides IIP3. With an rsil load, R_L2 grew by
 
 M4 is a source follower from o2 to the 50 ohm output, and M5 is its current sink, biased from vbn. M4 has 104 fingers at L = 0.13 um, which gives 12 mA with half the gate load of L = 0.26 um. A heavier gate loads o2 and divides the signal against the coupling capacitors: the first cut lost 22 percent of stage 2's output across C_C3 (`doc/notes/rf-buffer-input-load.md`). M5 has 104 fingers at L = 0.26 um, 52 times the diode M_N in the bias. C_C3 (4 pF in three units) couples o2 to M4's gate, which R_B4 (10 kohm) holds at vddb, and C_OUT (6 pF in five units) blocks DC into the load.
 
-The follower's output resistance is low and not matched: S22 is -2.15 dB at 2.44 GHz at tt (`make datasheet-plots`, commit f53e480). The buffer has its own supply pin, vddb, so its drain current does not flow through the core's bond wire.
+The follower's output resistance is low and not matched: S22 is -2.15 dB at 2.44 GHz at tt (`make datasheet-plots`, commit fd410b8). The buffer has its own supply pin, vddb, so its drain current does not flow through the core's bond wire.
 
 ### Bias (lna_bias)
 

@@ -34,7 +34,7 @@ Run S1 has not been repeated on the schematic since the package ground. There K 
 | model-temperature | model_iip3_by_temperature.txt | IIP3 at tt from -40 to 85 C with the code held: -8.04 to -7.57 dBm on transistors, the model within 0.44 dB (commit ffdeffd, before the package ground) |
 | gain-split | gain_split.txt | the split of gain between stage 1 and stage 2 on the model, and transistor runs at its optimum and 2.5 dB either side (commit ffdeffd) |
 | model-fault | model_fault.txt | the model and the two-tone with and without the planted buffer fault (commit ffdeffd, the fault then in the schematic alone) |
-| datasheet-plots | datasheet_plots.txt | the datasheet's S-parameter and noise plots and S22 at tt on the six extracted leaves (commit f53e480): S21 15.05 dB at 2.44 GHz and 15.04 dB lowest in the band, S11 -15.58 dB, NF 2.40 dB worst in the band, S22 -2.15 dB at 2.44 GHz; the IIP3 plot from the model-codes record, with its two failed runs left out and listed |
+| datasheet-plots | datasheet_plots.txt | the datasheet's S-parameter and noise plots and S22 at tt on the six extracted leaves (commit fd410b8): S21 15.05 dB at 2.44 GHz and 15.04 dB lowest in the band, S11 -15.58 dB, NF 2.40 dB worst in the band, S22 -2.15 dB at 2.44 GHz; the IIP3 plot from the model-codes record, with its two failed runs left out and listed |
 | touchstone | touchstone.txt | Touchstone files of lna_top, 0.1 to 20 GHz, in both modes at the seven corners, each at its trimmed code, from the sparam and lowgain benches' own AC runs on the six extracted leaves in the package (commit 1dc7850, 254 s with two runs at once): S21 at 2.44 GHz read back from the files is 12.56 dB (ss_hot_bcs) to 16.52 dB (ff_cold_wcs) in normal gain and 2.96 to 6.04 dB in low gain, 15.03 and 4.71 dB at tt; the files are built in build/touchstone and not kept, and the datasheet's plot of both modes comes from them |
 | finger-split | finger_split_twotone.txt | twotone run time on schematic, finger-split and merged netlists (commit b0d8fcb) |
 | s21-mismatch | s21_mismatch_ss_hot_bcs.txt | S21 over 20 mismatch samples at ss_hot_bcs on the extracted leaves (commit e01ad1e, before the package ground): 12.45 to 13.84 dB, sigma 0.35 dB, against at least 11 dB |
