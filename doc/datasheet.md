@@ -12,9 +12,9 @@ louver-front is a 2.44 GHz low-noise amplifier for an IHP SG13G2 receiver, built
 | supply current with en low | 0.34 uA | 15.3 uA (ff_hot_wcs) | at most 2 uA at tt (own) |
 | wake-up from en rising | 0.62 us | 1.08 us (ff_hot_wcs) | at most 2 us (own) |
 | low-gain step | 10.44 dB | 9.66 to 11.19 dB | 9 to 12 dB (own) |
-| IIP3 per tone in low gain | -0.33 dBm | -1.92 dBm (ss_cold) | at least -3 dBm (own) |
+| IIP3 per tone in low gain | -0.32 dBm | -1.91 dBm (ss_cold) | at least -3 dBm (own) |
 
-These are transistor figures on the six extracted leaves in the package below, from run E4 (P1dB from `make p1db`). The rows marked own are the project's, for the modes; the others are the specification's, in the normal mode.
+These are transistor figures on the six extracted leaves in the package below, from run E5 (P1dB from `make p1db`). The rows marked own are the project's, for the modes; the others are the specification's, in the normal mode.
 
 ## Ports
 
@@ -63,9 +63,9 @@ The corners are the specification's: tt (1.2 V, 27 C), ss_hot and ss_cold (slow 
 
 ## Results
 
-The limit column is the specification's, and its rows are judged in the normal mode (en high, lg low). Every figure is the worst over the seven corners unless a corner is named, and every row is judged on transistors. The extracted column is run E4; the model column comes from the model bench of run E4, at the same die, corner and code as the transistors beside it.
+The limit column is the specification's, and its rows are judged in the normal mode (en high, lg low). Every figure is the worst over the seven corners unless a corner is named, and every row is judged on transistors. The extracted column is run E5; the model column comes from the model bench of run E5, at the same die, corner and code as the transistors beside it.
 
-| row | limit | extracted (E4) | at (E4) | model (E4) |
+| row | limit | extracted (E5) | at (E5) | model (E5) |
 |---|---|---|---|---|
 | S21, 2.40 to 2.48 GHz | at least 11 dB | 12.54 dB | ss_hot_bcs | 12.50 dB |
 | S11, 2.40 to 2.48 GHz | at most -7 dB | -11.84 dB | ss_hot | |
@@ -86,13 +86,13 @@ The limit column is the specification's, and its rows are judged in the normal m
 
 The model's IIP3 reads high at every corner, by 0.18 dB at ff_cold to 0.48 dB at ss_cold.
 
-Run E4 is `signoff run signoff/lna.toml` on commit d6fd82c, with the six drawn leaves simulated from their extraction (capacitance, fingers merged, `make extracted`), the mode circuits drawn, the package and the frozen coils. Its verdict was SIGNOFF PASS, and it took 15.2 minutes on 8 cores. The drawn core and the drawn buffer pass the kit's DRC and LVS on their own (`signoff run signoff/lna_core.toml` and `signoff/lna_buffer.toml`). The specification's corner crossings (ss_cold_bcs, ss_hot_hv, ff_hot_bcs and the others) met every binding row on commit bf52a89, before the mode circuits (`make crossings`); they have not been run again since.
+Run E5 is `signoff run signoff/lna.toml --release` on commit 26294fe, with the six drawn leaves simulated from their extraction (capacitance, fingers merged, `make extracted`), the mode circuits drawn, the package and the frozen coils. Its verdict was SIGNOFF PASS with the release bars, and it took 13.7 minutes on 8 cores. Its figures are those of run E4 (commit d6fd82c) except low-gain IIP3, whose two-tone now steps at 4 ps, 0.004 to 0.007 dB higher. The die drawn as one cell passes the kit's DRC, LVS, extraction and the LEF check on its own, with its start-up and stability rows (run D1). The specification's corner crossings (ss_cold_bcs, ss_hot_hv, ff_hot_bcs and the others) met every binding row on commit db779b2 (`make crossings`).
 
 ## Compression
 
 The input 1 dB compression point of a single 2.44 GHz tone, on the die trimmed at each corner, in the normal mode (`make p1db`, commit 7d451e0, doc/runs/p1db.txt):
 
-| corner | code | small-signal gain | P1dB | IIP3 (E4) | IIP3 - P1dB |
+| corner | code | small-signal gain | P1dB | IIP3 (E5) | IIP3 - P1dB |
 |---|---|---|---|---|---|
 | tt | 4 | 15.05 dB | -17.21 dBm | -7.48 dBm | 9.73 dB |
 | ss_hot | 3 | 13.81 dB | -17.43 dBm | -7.79 dBm | 9.63 dB |
@@ -112,20 +112,20 @@ P1dB sits 9.6 to 10.0 dB below IIP3, close to the 9.64 dB of a pure third-order 
 | low gain | high | high | about 10 dB less gain ahead of M3, for strong signals |
 | off | low | either | bias stopped, I_REF still flowing, the trim code kept |
 
-Each figure below is from run E4 at the code that the trim search picks in the normal mode, on transistors. The normal mode's S21 is the sparam bench's, and the low-gain figures are the lowgain bench's (S-parameters, noise) and the model bench's (two-tone IIP3 in low gain, tones at 2.43 and 2.45 GHz, -20 dBm each). The off current is both supply pins with en low, the iref pin's 20 uA apart, and the wake-up is the enable bench's, the later of the two wake-ups from en rising.
+Each figure below is from run E5 at the code that the trim search picks in the normal mode, on transistors. The normal mode's S21 is the sparam bench's, and the low-gain figures are the lowgain bench's (S-parameters, noise) and the model bench's (two-tone IIP3 in low gain, tones at 2.43 and 2.45 GHz, -20 dBm each). The off current is both supply pins with en low, the iref pin's 20 uA apart, and the wake-up is the enable bench's, the later of the two wake-ups from en rising.
 
 | corner | code | S21, normal | S21, low gain | step | NF, low gain | IIP3, low gain | S11, low gain | K, low gain | off current | wake-up |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 15.04 dB | 4.60 dB | 10.44 dB | 5.77 dB | -0.33 dBm | -15.06 dB | 3.02 | 0.34 uA | 0.62 us |
+| tt | 4 | 15.04 dB | 4.60 dB | 10.44 dB | 5.77 dB | -0.32 dBm | -15.06 dB | 3.02 | 0.34 uA | 0.62 us |
 | ss_hot | 3 | 13.77 dB | 3.36 dB | 10.42 dB | 7.19 dB | -1.20 dBm | -11.59 dB | 3.10 | 1.17 uA | 1.02 us |
-| ss_cold | 3 | 14.46 dB | 4.62 dB | 9.84 dB | 5.31 dB | -1.92 dBm | -12.74 dB | 3.08 | 0.004 uA | 0.69 us |
-| ss_hot_bcs | 7 | 12.54 dB | 2.87 dB | 9.66 dB | 6.90 dB | -1.55 dBm | -12.98 dB | 3.10 | 1.18 uA | 0.69 us |
+| ss_cold | 3 | 14.46 dB | 4.62 dB | 9.84 dB | 5.31 dB | -1.91 dBm | -12.74 dB | 3.08 | 0.004 uA | 0.69 us |
+| ss_hot_bcs | 7 | 12.54 dB | 2.87 dB | 9.66 dB | 6.90 dB | -1.54 dBm | -12.98 dB | 3.10 | 1.18 uA | 0.69 us |
 | ff_cold | 6 | 16.24 dB | 5.95 dB | 10.29 dB | 4.31 dB | 0.24 dBm | -15.84 dB | 2.91 | 0.19 uA | 0.55 us |
-| ff_hot_wcs | 2 | 14.09 dB | 2.90 dB | 11.19 dB | 7.32 dB | -0.20 dBm | -11.97 dB | 3.08 | 15.3 uA | 1.08 us |
-| ff_cold_wcs | 2 | 16.48 dB | 5.64 dB | 10.84 dB | 4.87 dB | 0.07 dBm | -15.03 dB | 3.00 | 0.19 uA | 0.73 us |
+| ff_hot_wcs | 2 | 14.09 dB | 2.90 dB | 11.19 dB | 7.32 dB | -0.19 dBm | -11.97 dB | 3.08 | 15.3 uA | 1.08 us |
+| ff_cold_wcs | 2 | 16.48 dB | 5.64 dB | 10.84 dB | 4.87 dB | 0.08 dBm | -15.03 dB | 3.00 | 0.19 uA | 0.73 us |
 | limit (own) | | at least 11 dB (specification's) | | 9 to 12 dB | at most 10 dB | at least -3 dBm | at most -7 dB | above 1 | at most 2 uA at tt | at most 2 us |
 
-In low gain S21 and NF fall outside the specification's rows, which hold in the normal mode only. |delta| in low gain is at most 0.985 (ff_cold). The model's IIP3 in low gain reads 0.29 to 1.28 dB above the two-tone, more than in the normal mode, because stage 1's block is taken from the same two-tone while stage 2 and the buffer keep their normal-mode blocks. Stage 1's own IIP3 in low gain is +0.38 dBm (ss_hot_bcs) to +5.67 dBm (ff_cold_wcs), referred to the source, and bounds what low gain can reach. The supply current with en low at the hot corners is leakage of M5, M1 and M3.
+In low gain S21 and NF fall outside the specification's rows, which hold in the normal mode only. |delta| in low gain is at most 0.985 (ff_cold). The model's IIP3 in low gain reads 0.29 to 1.27 dB above the two-tone, more than in the normal mode, because stage 1's block is taken from the same two-tone while stage 2 and the buffer keep their normal-mode blocks. Stage 1's own IIP3 in low gain is +0.38 dBm (ss_hot_bcs) to +5.67 dBm (ff_cold_wcs), referred to the source, and bounds what low gain can reach. The supply current with en low at the hot corners is leakage of M5, M1 and M3.
 
 The switch costs the normal mode's S21 at most 0.16 dB against run E3 at any corner, and 0.015 dB at ss_hot_bcs, where S21 is lowest. The wake-up needs no new trim search, because the trim pins keep their code while en is low, and after 300 ns off it is 0.44 to 0.63 us. It is timed on M1's, M3's and M5's currents against the current error worth 0.5 dB of gain (5.96, 5.49 and 6.01 percent, from `make wakeup-calibration`, commit ca34e47). The RF wake-up at tt, a 2.44 GHz tone at -30 dBm with 2 ps steps, agrees: the gain is within 0.5 dB of its final 15.01 dB 0.54 us after en rises and 0.41 us after 300 ns off, and with en low the tone comes through at -49 dB (`make rf-wakeup`, commit d6fd82c, plotted below).
 
@@ -153,7 +153,7 @@ These figures are read back from the files of `make touchstone` on commit 1dc785
 
 ## Power-down
 
-With no current into iref the start-up cell holds the loop's PMOS off, and the amplifier stays off after a supply ramp, as it does with en low. The startup bench of run E4 ramps the supply a second time with iref at 0 A and reads the currents 20 us later.
+With no current into iref the start-up cell holds the loop's PMOS off, and the amplifier stays off after a supply ramp, as it does with en low. The startup bench of run E5 ramps the supply a second time with iref at 0 A and reads the currents 20 us later.
 
 | corner | M1 current | supply current, both pins |
 |---|---|---|
@@ -171,7 +171,7 @@ The largest figure, at ff_hot_wcs, is leakage. No row of the specification cover
 
 The trim current is I_T = I_REF (0.70 + 0.0857 code), set by the pins t2 t1 t0. It runs once per die at 27 C and 1.2 V. For each code it measures the gain at 2.44 GHz from the 50 ohm source into the 50 ohm load, and takes the code whose gain is nearest 15.16 dB (the typical die at code 4), the lower code on a tie, among the codes up to the gain's peak. Past the peak, o2 runs out of room and the gain falls back, so those codes are never used. The code is then held over supply and temperature.
 
-| corner | code (E4) | the model's own pick | S21 at that code |
+| corner | code (E5) | the model's own pick | S21 at that code |
 |---|---|---|---|
 | tt | 4 | 4 | 15.04 dB |
 | ss_hot | 3 | 3 | 13.77 dB |
