@@ -105,20 +105,23 @@ def at_corner(where, extra=""):
             f"option temp={where['temp']}\n")
 
 
-def sparam_control(where):
+def sparam_control(where, band=True):
+    """Both drives at every code from 0.1 to 20 GHz, and with band also 2.40 to 2.48 GHz."""
     lines = []
-    for sweep_code in range(8):
+    for sweep_code in search.CODES:
         lines.append(f"alterparam code={sweep_code}\n")
         lines.append(at_corner(where, "alterparam acin=1\nalterparam acout=0\n"))
         lines.append("ac dec 100 100meg 20g\n")
         lines.append(f"wrdata forward_{sweep_code}.txt v(rfin) v(rfout)\n")
-        lines.append("ac lin 17 2.40g 2.48g\n")
-        lines.append(f"wrdata band_forward_{sweep_code}.txt v(rfin) v(rfout)\n")
+        if band:
+            lines.append("ac lin 17 2.40g 2.48g\n")
+            lines.append(f"wrdata band_forward_{sweep_code}.txt v(rfin) v(rfout)\n")
         lines.append(at_corner(where, "alterparam acin=0\nalterparam acout=1\n"))
         lines.append("ac dec 100 100meg 20g\n")
         lines.append(f"wrdata reverse_{sweep_code}.txt v(rfin) v(rfout)\n")
-        lines.append("ac lin 17 2.40g 2.48g\n")
-        lines.append(f"wrdata band_reverse_{sweep_code}.txt v(rfin) v(rfout)\n")
+        if band:
+            lines.append("ac lin 17 2.40g 2.48g\n")
+            lines.append(f"wrdata band_reverse_{sweep_code}.txt v(rfin) v(rfout)\n")
     return "".join(lines)
 
 
@@ -126,7 +129,7 @@ def sparam(where, choice):
     log = run_deck(where["dir"], "sparam", measurement_deck(where, choice.code,
                                                               sparam_control(where)))
     check_same_die(where, log, choice)
-    networks = [network(where["dir"], "", code) for code in range(8)]
+    networks = [network(where["dir"], "", code) for code in search.CODES]
     trimmed = sparameter_figures(network(where["dir"], "band_", choice.code),
                                  stability_band=(2.40e9, 2.48e9))
     stability = worst_stability(networks)
@@ -743,9 +746,9 @@ def rf_wakeup(where, choice):
 def die_stability(where):
     """K and |delta| of the drawn die at every code, no trim search."""
     deck = (search.bench_circuit(where, 4, drawn_die=True) + ".control\n" + search.CONTROL_SETUP
-            + sparam_control(where) + ".endc\n.end\n")
+            + sparam_control(where, band=False) + ".endc\n.end\n")
     run_deck(where["dir"], "die_stability", deck)
-    networks = [network(where["dir"], "", code) for code in range(8)]
+    networks = [network(where["dir"], "", code) for code in search.CODES]
     stability = worst_stability(networks)
     print(f"die_k_min = {stability.k_min:.5f}")
     print(f"die_delta_max = {stability.delta_max:.5f}")

@@ -10,9 +10,9 @@ import skrf
 from .bands import SIGNAL_BAND
 from .errors import MeasurementError
 from .limits import LIMITS_FILE
+from .search import CODES
 
 Z0 = 50.0
-CODES = range(8)
 
 # mode name, the bench that sweeps it and the prefix of its wrdata files
 MODES = {"high": ("sparam", ""), "low": ("lowgain", "lg_")}
