@@ -50,7 +50,7 @@ The rows are the specification's, judged in the normal mode (en high, lg low) at
 | low-gain step (own) | 9 to 12 dB | 9.66 and 11.19 dB | ss_hot_bcs, ff_hot_wcs | 10.44 dB | E5 |
 | IIP3 per tone in low gain (own) | at least -3 dBm | -1.91 dBm | ss_cold | -0.33 dBm | E5 |
 
-Every configuration gives SIGNOFF PASS, and so does its release run (`signoff run CONFIG --release`): `signoff/lna.toml` (the amplifier, run E5), `signoff/lna_die.toml` (the die drawn as one cell, run D1), `signoff/lna_core.toml` and `signoff/lna_buffer.toml` (the drawn core and buffer). CI (`.ci/run`, which signs off every configuration with `--release`) ran in a clean clone of commit f14fbd6 with an empty HOME on 8 cores and exited 0 in 16 min 30 s: `make test` passed 286 tests, the four configurations gave SIGNOFF PASS with the release bars, and the amplifier's figures were exactly run E5's. The stretch row iip3_typical prints as missed and gates nothing. `signoff/pending` lists what is still open, and CI prints it. The datasheet is `doc/datasheet.md`, and the design is explained in `doc/design.md`.
+Every configuration gives SIGNOFF PASS, and so does its release run (`signoff run CONFIG --release`): `signoff/lna.toml` (the amplifier, run E5), `signoff/lna_die.toml` (the die drawn as one cell, run D1), `signoff/lna_core.toml` and `signoff/lna_buffer.toml` (the drawn core and buffer). CI (`.ci/run`, which signs off every configuration with `--release`) ran in a clean clone of commit ec994a1 with an empty HOME on 8 cores and exited 0 in 15 min 55 s: `make test` passed 286 tests, the four configurations gave SIGNOFF PASS with the release bars, and the amplifier's figures were exactly run E5's. The stretch row iip3_typical prints as missed and gates nothing. `signoff/pending` lists what is still open, and CI prints it. The datasheet is `doc/datasheet.md`, and the design is explained in `doc/design.md`.
 
 ## Getting started
 

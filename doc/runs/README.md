@@ -24,16 +24,16 @@ Run S1 has not been repeated on the schematic since the package ground. There K 
 
 ## CI
 
-CI (`.ci/run`) was run in a clean clone of commit f14fbd6 with an empty HOME, on 8 cores, with a copy of the shared lock beside it, and exited 0 in 16 min 30 s (990 s). `make test` passed 286 tests. Every configuration was signed off with `--release` and gave SIGNOFF PASS:
+CI (`.ci/run`) was run in a clean clone of commit ec994a1 with an empty HOME, on 8 cores, with a copy of the shared lock beside it, and exited 0 in 15 min 55 s (955 s). `make test` passed 286 tests. Every configuration was signed off with `--release` and gave SIGNOFF PASS:
 
 | configuration | time of its checks | figures |
 |---|---|---|
-| `signoff/lna.toml` | 734 s of benches, 158 s of faults | exactly those of run E5, both planted faults caught |
-| `signoff/lna_die.toml` | 312 s of benches, 16 s of faults, 59 s of DRC, LVS, extraction and lef | start-up 7.77, 7.42 and 6.12 mA, K 2.74, 2.76 and 2.61 at tt, ss_cold and ff_hot, as in run D1; the o2 slip failed LVS |
-| `signoff/lna_core.toml` | 43 s of benches, 81 s of faults | core start-up 7.76, 7.42 and 6.11 mA; area 94,717 um2 |
-| `signoff/lna_buffer.toml` | 6 s of benches, 57 s of faults | buffer gain -5.50, -5.31 and -5.79 dB; areas 11,946 and 40,093 um2 |
+| `signoff/lna.toml` | 729 s of benches, 143 s of faults | exactly those of run E5, both planted faults caught |
+| `signoff/lna_die.toml` | 200 s of benches, 20 s of faults, DRC, LVS, extraction and lef | start-up 7.77, 7.42 and 6.12 mA, K 2.74, 2.76 and 2.61 at tt, ss_cold and ff_hot, as in run D1; the o2 slip failed LVS |
+| `signoff/lna_core.toml` | 38 s of benches, 70 s of faults | core start-up 7.76, 7.42 and 6.11 mA; area 94,717 um2 |
+| `signoff/lna_buffer.toml` | 4 s of benches, 52 s of faults | buffer gain -5.50, -5.31 and -5.79 dB; areas 11,946 and 40,093 um2 |
 
-The drawn cells' configurations run beside the amplifier's. The commit after f14fbd6 changes only the README and this file, to name this run.
+The drawn cells' configurations run beside the amplifier's. An earlier CI run on commit f14fbd6, before the review mends, passed the same way in 16 min 30 s, with the die's AC deck still running the band sweeps it did not read (312 s of die benches). The commit after ec994a1 changes only the README and this file, to name this run.
 
 ## Records
 
