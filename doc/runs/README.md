@@ -29,7 +29,7 @@ CI (`.ci/run`) was run in a clean clone of commit ec994a1 with an empty HOME, on
 | configuration | time of its checks | figures |
 |---|---|---|
 | `signoff/lna.toml` | 729 s of benches, 143 s of faults | exactly those of run E5, both planted faults caught |
-| `signoff/lna_die.toml` | 200 s of benches, 20 s of faults, DRC, LVS, extraction and lef | start-up 7.77, 7.42 and 6.12 mA, K 2.74, 2.76 and 2.61 at tt, ss_cold and ff_hot, as in run D1; the o2 slip failed LVS |
+| `signoff/lna_die.toml` | 200 s of benches, 20 s of faults, 64 s of DRC, LVS, extraction and lef | start-up 7.77, 7.42 and 6.12 mA, K 2.74, 2.76 and 2.61 at tt, ss_cold and ff_hot, as in run D1; the o2 slip failed LVS |
 | `signoff/lna_core.toml` | 38 s of benches, 70 s of faults | core start-up 7.76, 7.42 and 6.11 mA; area 94,717 um2 |
 | `signoff/lna_buffer.toml` | 4 s of benches, 52 s of faults | buffer gain -5.50, -5.31 and -5.79 dB; areas 11,946 and 40,093 um2 |
 
